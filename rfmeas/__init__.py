@@ -1,0 +1,1 @@
+"""Measurements of the rf16x16 register file."""

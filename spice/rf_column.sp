@@ -1,0 +1,114 @@
+* rf16x16 column: 16 cells, read sense, write drivers, footer slice
+* Written by tools/write_column.py, which types the regular cell and wire lines; the devices are hand-written there.
+.subckt rf_column SO WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DL WDEN PRE_N SLP FON G5 G4 GX VVSS VDDA VDD VSS
+
+* CELLS
+XCELL0 RBL WBL WBLB WWL0 RWL0 VDDA VVSS VSS rf_bitcell
+XCELL1 RBL WBL WBLB WWL1 RWL1 VDDA VVSS VSS rf_bitcell
+XCELL2 RBL WBL WBLB WWL2 RWL2 VDDA VVSS VSS rf_bitcell
+XCELL3 RBL WBL WBLB WWL3 RWL3 VDDA VVSS VSS rf_bitcell
+XCELL4 RBL WBL WBLB WWL4 RWL4 VDDA VVSS VSS rf_bitcell
+XCELL5 RBL WBL WBLB WWL5 RWL5 VDDA VVSS VSS rf_bitcell
+XCELL6 RBL WBL WBLB WWL6 RWL6 VDDA VVSS VSS rf_bitcell
+XCELL7 RBL WBL WBLB WWL7 RWL7 VDDA VVSS VSS rf_bitcell
+XCELL8 RBL WBL WBLB WWL8 RWL8 VDDA VVSS VSS rf_bitcell
+XCELL9 RBL WBL WBLB WWL9 RWL9 VDDA VVSS VSS rf_bitcell
+XCELL10 RBL WBL WBLB WWL10 RWL10 VDDA VVSS VSS rf_bitcell
+XCELL11 RBL WBL WBLB WWL11 RWL11 VDDA VVSS VSS rf_bitcell
+XCELL12 RBL WBL WBLB WWL12 RWL12 VDDA VVSS VSS rf_bitcell
+XCELL13 RBL WBL WBLB WWL13 RWL13 VDDA VVSS VSS rf_bitcell
+XCELL14 RBL WBL WBLB WWL14 RWL14 VDDA VVSS VSS rf_bitcell
+XCELL15 RBL WBL WBLB WWL15 RWL15 VDDA VVSS VSS rf_bitcell
+
+* The cells run from VDDA, which the level above ties to VDD, so that benches can tell the array's
+* supply current from that of the periphery.
+
+* WIRE ESTIMATES
+* Bitlines run 16 cell pitches of 2.4 um on Metal2 (0.2 fF/um), word lines one 3 um cell width each.
+CRBL RBL VSS 8f
+CWBL WBL VSS 8f
+CWBLB WBLB VSS 8f
+CWW0 WWL0 VSS 0.6f
+CRW0 RWL0 VSS 0.6f
+CWW1 WWL1 VSS 0.6f
+CRW1 RWL1 VSS 0.6f
+CWW2 WWL2 VSS 0.6f
+CRW2 RWL2 VSS 0.6f
+CWW3 WWL3 VSS 0.6f
+CRW3 RWL3 VSS 0.6f
+CWW4 WWL4 VSS 0.6f
+CRW4 RWL4 VSS 0.6f
+CWW5 WWL5 VSS 0.6f
+CRW5 RWL5 VSS 0.6f
+CWW6 WWL6 VSS 0.6f
+CRW6 RWL6 VSS 0.6f
+CWW7 WWL7 VSS 0.6f
+CRW7 RWL7 VSS 0.6f
+CWW8 WWL8 VSS 0.6f
+CRW8 RWL8 VSS 0.6f
+CWW9 WWL9 VSS 0.6f
+CRW9 RWL9 VSS 0.6f
+CWW10 WWL10 VSS 0.6f
+CRW10 RWL10 VSS 0.6f
+CWW11 WWL11 VSS 0.6f
+CRW11 RWL11 VSS 0.6f
+CWW12 WWL12 VSS 0.6f
+CRW12 RWL12 VSS 0.6f
+CWW13 WWL13 VSS 0.6f
+CRW13 RWL13 VSS 0.6f
+CWW14 WWL14 VSS 0.6f
+CRW14 RWL14 VSS 0.6f
+CWW15 WWL15 VSS 0.6f
+CRW15 RWL15 VSS 0.6f
+
+* PRECHARGE AND KEEPER
+XPRE RBL PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; restores about 20 fF of RBL in under 0.3 ns at ss
+XKEEP1 KEEPM SO VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; two in series, so the read stack wins by about 5x
+XKEEP2 RBL SO KEEPM VDD sg13_lv_pmos w=0.15u l=0.13u
+XCLR RBL SLP VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; holds RBL low in sleep, so no read stack leaks
+
+* SENSE
+* The inverter is skewed high (trip near 0.6 VDD), so SO rises early on a falling RBL.
+XSP SO RBL VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; strong pull-up sets the high trip point
+XSN SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, keeps the trip point high
+
+* WRITE DRIVERS
+* wbl = inv(inv(nand(WDEN, inv(DL)))), wblb = inv(inv(nand(WDEN, DL))), both bitlines idle high
+XDLP DLB DL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XDLN DLB DL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNAP1 NT DLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNAP2 NT WDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNAN1 NT DLB NTM VSS sg13_lv_nmos w=0.3u l=0.13u  ; stacked pair, twice the single width
+XNAN2 NTM WDEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNBP1 NC DL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNBP2 NC WDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNBN1 NC DL NCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XNBN2 NCM WDEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XITP NTI NT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XITN NTI NT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XICP NCI NC VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XICN NCI NC VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWTP WBL NTI VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; drives 16 access drains and 8 fF in about 0.1 ns
+XWTN WBL NTI VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; must hold a written 0 against the cell pull-up
+XWCP WBLB NCI VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWCN WBLB NCI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* FOOTER SLICE
+* In sleep the active path is off and leaks less than one clamp unit.
+XACT VVSS FON VSS VSS sg13_lv_nmos w=1u l=0.13u  ; 16 in parallel keep active VVSS bounce under 50 mV
+* Clamp units are three diode levels of minimum devices. The top gate is the bit's select line, so a
+* selected unit is diode-connected to VVSS and a deselected one is off. Each slice holds two bit-5
+* units, one bit-4 unit and one unit of the bit that the level above wires to GX.
+XU1A VVSS G5 U1A VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, the weakest unit the kit draws
+XU1B U1A U1A U1B VSS sg13_lv_nmos w=0.15u l=0.13u
+XU1C U1B U1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU2A VVSS G5 U2A VSS sg13_lv_nmos w=0.15u l=0.13u
+XU2B U2A U2A U2B VSS sg13_lv_nmos w=0.15u l=0.13u
+XU2C U2B U2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU3A VVSS G4 U3A VSS sg13_lv_nmos w=0.15u l=0.13u
+XU3B U3A U3A U3B VSS sg13_lv_nmos w=0.15u l=0.13u
+XU3C U3B U3B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU4A VVSS GX U4A VSS sg13_lv_nmos w=0.15u l=0.13u
+XU4B U4A U4A U4B VSS sg13_lv_nmos w=0.15u l=0.13u
+XU4C U4B U4B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends rf_column

@@ -1,0 +1,66 @@
+* rf16x16 replica cell with supply handicap, dummies, write port and detector
+.subckt rf_replica DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS
+
+* HANDICAPPED SUPPLY
+* Both pull-ups run from VDDR, two PMOS diode levels below VDDA (the array's VDD), so the replica sleeps
+* on a cell supply about 0.3 V lower than any array cell. With both pull-ups on VDDR no device of the
+* pair is held half on, which a one-sided offset would do at the cost of a crowbar current into the rail.
+* The bleed is a PMOS held off, so the drop is set by a width ratio of like devices.
+XH1 HM1 HM1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u  ; diode levels, each about 0.15 V at a 20:1 current density
+XH2 VDDR VDDR HM1 VDDA sg13_lv_pmos w=0.15u l=0.13u
+XBLEED VSS VDDR VDDR VDDA sg13_lv_pmos w=3u l=0.13u  ; gate on source, off; 20 times the diode width
+
+* REPLICA CELL
+* The array cell's devices, but for a skew that makes the written 1 the state that is lost, and lost
+* through a fold rather than a slow collapse of both nodes: the Q pull-up is four devices in series
+* and the Q pull-down four times the array's.
+XPU_Q1 QP1 QB VDDR VDDA sg13_lv_pmos w=0.15u l=0.13u  ; series four, a quarter of the pull-up of a 1
+XPU_Q2 QP2 QB QP1 VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPU_Q3 QP3 QB QP2 VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPU_Q4 Q QB QP3 VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPD_Q Q QB VVSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; four times the array pull-down, leaks the 1 away first
+XPU_B QB Q VDDR VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPD_B QB Q VVSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPG_Q RWBL RWWL Q VSS sg13_lv_nmos w=0.20u l=0.13u
+XPG_B RWBLB RWWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
+XRD RMID QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XRA VSS VSS RMID VSS sg13_lv_nmos w=0.30u l=0.13u
+
+* DUMMIES
+XDUM0 VSS VDD VDD VSS VSS VDDA VVSS VSS rf_bitcell
+XDUM1 VSS VDD VDD VSS VSS VDDA VVSS VSS rf_bitcell
+
+* WRITE PORT
+* Both bitlines idle high, as the array's do in sleep. They are driven from the rise of REP_WE until the
+* replica word line is low again, so the weak cell never sees its word line open on two high bitlines.
+* rwwl = inv(inv(REP_WE)), wen = or(REP_WE, rwwl), rwbl = nand(wen, inv(REP_D)), rwblb = nand(wen, REP_D)
+XW1P RWE1 REP_WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XW1N RWE1 REP_WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XW2P RWWL RWE1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XW2N RWWL RWE1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XE1P WENM REP_WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; nor pull-up pair in series
+XE2P WENB RWWL WENM VDD sg13_lv_pmos w=0.3u l=0.13u
+XE1N WENB REP_WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XE2N WENB RWWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XE3P WEN WENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XE3N WEN WENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XDIP DB REP_D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XDIN DB REP_D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XB1P RWBL WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XB2P RWBL DB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XB1N RWBL WEN RBM VSS sg13_lv_nmos w=0.6u l=0.13u  ; stacked pair pulls Q low against the weak pull-up
+XB2N RBM DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XC1P RWBLB WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XC2P RWBLB REP_D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XC1N RWBLB WEN RCM VSS sg13_lv_nmos w=0.6u l=0.13u  ; stacked pair pulls QB low against its pull-up
+XC2N RCM REP_D VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* DETECTOR
+* det = inv(nand(Q, DET_EN)) on true VDD and VSS; read only after wake, with the cell at full swing
+XDNP1 DN Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XDNP2 DN DET_EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XDNN1 DN Q DNM VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum gate, so the replica node sees little load
+XDNN2 DNM DET_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XOIP DET DN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XOIN DET DN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends rf_replica
