@@ -62,18 +62,25 @@ def sleeping_array(code, level, words, forced):
     return lines
 
 
-def replica_loss_rail(name="replica"):
-    """Rail at which the replica, written 1 and asleep, loses its 1. It does not depend on the clamp code."""
+def replica_loss_rail(name="replica", ramp=1.0):
+    """Rail at which the replica, written 1 and asleep, loses its 1. It does not depend on the clamp code.
+
+    The rail is ramped from VSS slowly enough that the cell follows its own DC state, as it does while the
+    real rail charges over milliseconds, until the held state folds over. A DC sweep would do the same, but
+    its first operating point can land on the other state.
+    """
     level = vdd()
     where = folder() / name
-    lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0", "Vforce VVSS 0 0",
-             "XREP DET VSS VDD VSS VVSS VDDA VDD VSS rf_replica", f".nodeset v(xrep.q)={level - 0.3:.3f} v(xrep.qb)=0",
+    lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0",
+             f"Vforce VVSS 0 PWL(0 0 {ramp:.6g} {level})",
+             "XREP DET VSS VDD VSS VVSS VDDA VDD VSS rf_replica", f".ic v(xrep.q)={level - 0.3:.3f} v(xrep.qb)=0",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"dc vforce 0 {level:.3f} 0.002", "wrdata sweep.txt v(xrep.q) v(xrep.qb)", ".endc"]
-    spice.run(deck("rf16x16 replica loss rail", lines), where, "sweep")
-    data = np.loadtxt(where / "sweep.txt", skiprows=1)
-    volts, q, qb = data.T
-    loss = rail.replica_loss_rail(volts, q, qb)
+             f"tran {ramp / 2000:.6g} {ramp:.6g}", "wrdata ramp.txt v(vvss) v(xrep.q) v(xrep.qb)", ".endc"]
+    spice.run(deck("rf16x16 replica loss rail", lines), where, "ramp")
+    data = np.loadtxt(where / "ramp.txt", skiprows=1)
+    _, volts, q, qb = data.T
+    keep = np.concatenate([[True], np.diff(volts) > 0])
+    loss = rail.replica_loss_rail(volts[keep], q[keep], qb[keep])
     if loss is None:
         raise spice.SimulationError("the replica holds its 1 up to a rail at VDD")
     return loss

@@ -2,24 +2,21 @@
 .subckt rf_replica DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS
 
 * HANDICAPPED SUPPLY
-* Both pull-ups run from VDDR, two PMOS diode levels below VDDA (the array's VDD), so the replica sleeps
-* on a cell supply about 0.3 V lower than any array cell. With both pull-ups on VDDR no device of the
-* pair is held half on, which a one-sided offset would do at the cost of a crowbar current into the rail.
-* The bleed is a PMOS held off, so the drop is set by a width ratio of like devices.
-XH1 HM1 HM1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u  ; diode levels, each about 0.15 V at a 20:1 current density
+* The replica's 1 is held from VDDR, two PMOS diode levels below VDDA (the array's VDD), and the opposite
+* pull-up runs from HM1, one level below. The replica fails when its 1 falls under the opposite
+* inverter's trip point, near an array cell supply of twice the level-two offset less the level-one
+* offset. Because HM1 sits only one level above the 1, the opposite pull-up sees a gate drive of one
+* level, not two, and its crowbar current into the rail stays small. The bleed is a PMOS held off, so the
+* drops are set by a width ratio of like devices.
+XH1 HM1 HM1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u  ; diode levels, each about 0.15 V at a 10:1 current density
 XH2 VDDR VDDR HM1 VDDA sg13_lv_pmos w=0.15u l=0.13u
-XBLEED VSS VDDR VDDR VDDA sg13_lv_pmos w=3u l=0.13u  ; gate on source, off; 20 times the diode width
+XBLEED VSS VDDR VDDR VDDA sg13_lv_pmos w=1.5u l=0.13u  ; gate on source, off; ten times the diode width
 
 * REPLICA CELL
-* The array cell's devices, but for a skew that makes the written 1 the state that is lost, and lost
-* through a fold rather than a slow collapse of both nodes: the Q pull-up is four devices in series
-* and the Q pull-down four times the array's.
-XPU_Q1 QP1 QB VDDR VDDA sg13_lv_pmos w=0.15u l=0.13u  ; series four, a quarter of the pull-up of a 1
-XPU_Q2 QP2 QB QP1 VDDA sg13_lv_pmos w=0.15u l=0.13u
-XPU_Q3 QP3 QB QP2 VDDA sg13_lv_pmos w=0.15u l=0.13u
-XPU_Q4 Q QB QP3 VDDA sg13_lv_pmos w=0.15u l=0.13u
-XPD_Q Q QB VVSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; four times the array pull-down, leaks the 1 away first
-XPU_B QB Q VDDR VDDA sg13_lv_pmos w=0.15u l=0.13u
+* The array cell's own devices and sizes; only the pull-up sources differ.
+XPU_Q Q QB VDDR VDDA sg13_lv_pmos w=0.15u l=0.13u
+XPD_Q Q QB VVSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPU_B QB Q HM1 VDDA sg13_lv_pmos w=0.15u l=0.13u
 XPD_B QB Q VVSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPG_Q RWBL RWWL Q VSS sg13_lv_nmos w=0.20u l=0.13u
 XPG_B RWBLB RWWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
