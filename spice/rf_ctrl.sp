@@ -1,0 +1,134 @@
+* INPUT LATCH
+* Transparent while CLKI is low, holds while it is high.
+.subckt rf_ctrl_latch Q D CLKI CLKB VDD VSS
+XN0 D CLKB STORE VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, STORE settles well inside the low phase
+XP0 D CLKI STORE VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum, full high level on STORE
+
+XN1 STORE_N STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives the keeper and the output stage
+XP1 STORE_N STORE VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum, drives the keeper and the output stage
+
+XP2 HOLD_P STORE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum keeper, two-high stack for low leakage
+XP3 STORE CLKB HOLD_P VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper off while the input gate is open
+XN3 STORE CLKI HOLD_N VSS sg13_lv_nmos w=0.15u l=0.13u  ; keeper off while the input gate is open
+XN2 HOLD_N STORE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum keeper, two-high stack for low leakage
+
+XN4 Q STORE_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; four predecoder gates or a write-driver pair plus wire, about 15 fF
+XP4 Q STORE_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; 1.5 times the NMOS, edges settle long before CLK rises
+.ends rf_ctrl_latch
+
+.subckt rf_ctrl WA_L0 WA_L1 WA_L2 WA_L3 RA_L0 RA_L1 RA_L2 RA_L3
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ WWL_EN RWL_EN WDEN PRE_N DOEN SLP SLP_N CLK WE WA0 WA1 WA2 WA3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R VDD VSS
+
+* CLOCK
+XN_CLKB CLKB CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 27 latches, CLKI stage and PRE_N gate, about 40 fF
+XP_CLKB CLKB CLK VDD VDD sg13_lv_pmos w=2.4u l=0.13u  ; twice the NMOS for a balanced edge
+XN_CLKI CLKI CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; 27 latches, three enable gates, about 30 fF
+XP_CLKI CLKI CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; twice the NMOS, its rise starts every access
+C_CLKB CLKB VSS 15f  ; wire estimate, along the latch row
+C_CLKI CLKI VSS 15f  ; wire estimate, along the latch row
+
+* INPUT LATCHES
+XLATCH_WE WE_L WE CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_RE RE_L RE CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_SLEEP SLEEP_L SLEEP CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_WA0 WA_L0 WA0 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_WA1 WA_L1 WA1 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_WA2 WA_L2 WA2 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_WA3 WA_L3 WA3 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_RA0 RA_L0 RA0 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_RA1 RA_L1 RA1 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_RA2 RA_L2 RA2 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_RA3 RA_L3 RA3 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D0 DL0 D0 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D1 DL1 D1 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D2 DL2 D2 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D3 DL3 D3 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D4 DL4 D4 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D5 DL5 D5 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D6 DL6 D6 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D7 DL7 D7 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D8 DL8 D8 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D9 DL9 D9 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D10 DL10 D10 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D11 DL11 D11 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D12 DL12 D12 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D13 DL13 D13 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D14 DL14 D14 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_D15 DL15 D15 CLKI CLKB VDD VSS rf_ctrl_latch
+
+* SLEEP
+XN_SLPN SLP_N SLEEP_L VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; SLP stage, two enable gates, footer driver, about 20 fF
+XP_SLPN SLP_N SLEEP_L VDD VDD sg13_lv_pmos w=1.2u l=0.13u  ; twice the NMOS, its rise starts precharge at wake
+XN_SLP SLP SLP_N VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; 16 RBL clamps and 50 fF released in about 0.1 ns at ss, inside t_ws
+XP_SLP SLP SLP_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; sleep entry is not timed, no wider than the NMOS for leakage
+
+* WORD-LINE ENABLES
+* WWL_EN = CLKI & WE_L & !SLP, RWL_EN = CLKI & RE_L & !SLP
+XN_WENA WWL_EN_N CLKI WENA_1 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, CLKI last and nearest the output
+XN_WENB WENA_1 WE_L WENA_2 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
+XN_WENC WENA_2 SLP_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
+XP_WENA WWL_EN_N CLKI VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XP_WENB WWL_EN_N WE_L VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XP_WENC WWL_EN_N SLP_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XN_WEN WWL_EN WWL_EN_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u  ; row decoder EN, five gates and wire, about 20 fF
+XP_WEN WWL_EN WWL_EN_N VDD VDD sg13_lv_pmos w=1.6u l=0.13u  ; twice the NMOS, the rise starts the write
+
+XN_RENA RWL_EN_N CLKI RENA_1 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, CLKI last and nearest the output
+XN_RENB RENA_1 RE_L RENA_2 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
+XN_RENC RENA_2 SLP_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
+XP_RENA RWL_EN_N CLKI VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XP_RENB RWL_EN_N RE_L VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XP_RENC RWL_EN_N SLP_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XN_REN RWL_EN RWL_EN_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u  ; row decoder EN, five gates and wire, about 20 fF
+XP_REN RWL_EN RWL_EN_N VDD VDD sg13_lv_pmos w=1.6u l=0.13u  ; twice the NMOS, the rise starts the read
+
+* WRITE BITLINE ENABLE
+* WDEN = WWL_EN | DWL_W, taken from WWL_EN_N to save a stage on the rising edge.
+XN_DWLWN DWL_W_N DWL_W VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, one NAND2 input pair
+XP_DWLWN DWL_W_N DWL_W VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
+XP_WDENA WDEN WWL_EN_N VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; 32 write-driver gates and 50 fF up before the write word line
+XP_WDENB WDEN DWL_W_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds WDEN high until DWL_W falls
+XN_WDENA WDEN WWL_EN_N WDEN_1 VSS sg13_lv_nmos w=1.2u l=0.13u  ; two-high stack, the release only has to follow DWL_W
+XN_WDENB WDEN_1 DWL_W_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; two-high stack, sized with its top device
+
+* PRECHARGE
+* PRE_N = CLKI | DWL_R | SLP, built from CLKB and SLEEP_L, which are a stage ahead of CLKI and SLP.
+* Precharge is then off before RWL_EN rises, and at wake it starts as the RBL clamps let go.
+XP_HOLDA HOLD_1 DWL_R VDD VDD sg13_lv_pmos w=1.0u l=0.13u  ; two-high stack, drives a 3 um gate pair
+XP_HOLDB HOLD_N SLEEP_L HOLD_1 VDD sg13_lv_pmos w=1.0u l=0.13u  ; two-high stack, SLEEP_L nearest the output for the wake edge
+XN_HOLDA HOLD_N DWL_R VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; falls only on untimed edges
+XN_HOLDB HOLD_N SLEEP_L VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; falls only on untimed edges
+XP_PREA PRE_N CLKB VDD VDD sg13_lv_pmos w=2.5u l=0.13u  ; 16 precharge gates and 50 fF, about 65 fF, high ahead of RWL_EN
+XP_PREB PRE_N HOLD_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u  ; holds PRE_N high after CLK falls, and for sleep entry
+XN_PREA PRE_N HOLD_N PRE_1 VSS sg13_lv_nmos w=2.0u l=0.13u  ; two-high stack, precharge on within 0.2 ns at ss
+XN_PREB PRE_1 CLKB VSS VSS sg13_lv_nmos w=2.0u l=0.13u  ; two-high stack, sized with its top device
+
+* OUTPUT ENABLE DELAY
+* Odd stages copy the cell read stack (two 0.3u NMOS in series) into a gate load, so the
+* delay follows RBL discharge over the corners. DOEN opens about 0.6 ns after DWL_R at tt and
+* 0.95 ns at ss, which leaves at least 0.1 ns after a sense output that resolves 0.5 ns after DWL_R at tt.
+XN_DLY1A DLY_1 DWL_R DLY_1S VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
+XN_DLY1B DLY_1S DWL_R VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
+XP_DLY1 DLY_1 DWL_R VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
+XC_DLY1 VSS DLY_1 VSS VSS sg13_lv_nmos w=0.8u l=0.8u  ; gate load standing in for RBL, sets the stage delay
+XN_DLY2 DLY_2 DLY_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives one stage
+XP_DLY2 DLY_2 DLY_1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
+XN_DLY3A DLY_3 DLY_2 DLY_3S VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
+XN_DLY3B DLY_3S DLY_2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
+XP_DLY3 DLY_3 DLY_2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
+XC_DLY3 VSS DLY_3 VSS VSS sg13_lv_nmos w=0.8u l=0.8u  ; gate load standing in for RBL, sets the stage delay
+XN_DLY4 DOEN_DELAY DLY_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives one gate pair
+XP_DLY4 DOEN_DELAY DLY_3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
+
+* OUTPUT ENABLE
+* DOEN = CLKI & DOEN_DELAY. DWL_R only rises in read cycles, so DOEN stays low in write-only and idle cycles.
+XN_DOENA DOEN_OFF DOEN_DELAY DOEN_1 VSS sg13_lv_nmos w=0.6u l=0.13u  ; two-high stack, the late input nearest the output
+XN_DOENB DOEN_1 CLKI VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; two-high stack, sized with its top device
+XP_DOENA DOEN_OFF DOEN_DELAY VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; drives one inverter
+XP_DOENB DOEN_OFF CLKI VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; drives one inverter, closes DOEN as CLK falls
+XN_DOEN DOEN DOEN_OFF VSS VSS sg13_lv_nmos w=1.0u l=0.13u  ; 16 output latches and 50 fF, about 70 fF
+XP_DOEN DOEN DOEN_OFF VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; three times the NMOS, the rise is on the access path
+.ends rf_ctrl
