@@ -13,13 +13,12 @@ def main():
     args = parser.parse_args()
     found = calibrate.search(pattern.checkerboard())
     figures = calibrate.report(found)
-    for code, held in found["trials"]:
-        print(f"trial code {code}: {'holds' if held else 'lost'} at rail {found['rails'][code]:.3f} V")
+    print("calibration trials: " + ", ".join(f"{code} {'holds' if held else 'lost'}" for code, held in found["trials"]))
     if not found["held"]:
-        print("no holding code was found, so the array is not slept")
+        print("no clamp code holds the replica, so the array is not slept")
         figures["bits_ok"] = 0
     else:
-        result, reads, _ = macro.checkerboard_run(found["code"], figures["cal_rail_v"], args.sleep_cycles)
+        result, _, _ = macro.checkerboard_run(found["code"], found["rail"], args.sleep_cycles)
         figures |= result
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

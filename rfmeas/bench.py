@@ -36,30 +36,105 @@ def deck(title, body):
 
 
 def supplies(level):
-    """VDD through 0.5 ohm; the array supply VDDA and the periphery VDD each behind an ammeter."""
+    """The macro's VDD through 0.5 ohm, the array supply VDDA and the periphery VDD each behind an ammeter,
+    and a separate bench supply for the input buffers and output loads."""
     return [f"Vsupply SUPPLY 0 {level}", "Rsupply SUPPLY VFEED 0.5",
-            "Vmeas_vdd VFEED VDD 0", "Vmeas_vdda VFEED VDDA 0", "Vss VSS 0 0"]
+            "Vmeas_vdd VFEED VDD 0", "Vmeas_vdda VFEED VDDA 0", "Vss VSS 0 0", f"Vbench VBENCH 0 {level}"]
 
 
-def sleeping_array(code, level, words, forced):
-    """The sleeping array, footer and replica at a clamp code, the rail forced by Vforce. Lines without analysis."""
-    lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0", f"Vslp SLP 0 {level}"]
+def replica_state(rail_volts, name="replica_state"):
+    """The replica's node voltages, written 1 and asleep on a rail held at rail_volts, from an operating point."""
+    level = vdd()
+    lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0", f"Vforce VVSS 0 {rail_volts:.4f}",
+             "XREP DET VSS VDD VSS VVSS VDDA VDD VSS rf_replica",
+             f".nodeset v(xrep.q)={level - 0.3:.3f} v(xrep.qb)={rail_volts:.4f}",
+             f".nodeset v(xrep.xdum0.q)={level} v(xrep.xdum0.qb)={rail_volts:.4f}",
+             f".nodeset v(xrep.xdum1.qb)={level} v(xrep.xdum1.q)={rail_volts:.4f}",
+             ".option itl1=1000", ".control", "set num_threads=1", "op"]
+    nodes = ["q", "qb", "vddr", "hm1", "xdum0.q", "xdum0.qb", "xdum1.q", "xdum1.qb"]
+    lines += [f"let node{index} = v(xrep.{node})" for index, node in enumerate(nodes)]
+    lines += ["print " + " ".join(f"node{index}" for index in range(len(nodes))), ".endc"]
+    values, _ = spice.run(deck("rf16x16 replica asleep", lines), folder() / name, "op")
+    state = dict(zip(nodes, spice.finite(values, *(f"node{index}" for index in range(len(nodes))))))
+    if not (state["q"] > state["qb"] and state["xdum0.q"] > state["xdum0.qb"] and state["xdum1.qb"] > state["xdum1.q"]):
+        raise spice.SimulationError(f"the replica or a dummy is not in its written state at rail {rail_volts:.3f} V")
+    return state
+
+
+def cell_states(words, level, rail_volts, prefix=""):
+    """Initial conditions of every stored node for a run that starts asleep without an operating point: the
+    array's high sides at VDD and low sides on the rail, and the replica and its dummies as they settle there."""
+    nodes = []
+    for row, word in enumerate(words):
+        for column in range(16):
+            bit = word >> column & 1
+            high, low = f"v({prefix}xcol{column}.xcell{row}.q)", f"v({prefix}xcol{column}.xcell{row}.qb)"
+            if not bit:
+                high, low = low, high
+            nodes += [f"{high}={level}", f"{low}={rail_volts:.4f}"]
+    nodes += [f"v({prefix}xrep.{node})={volts:.4f}" for node, volts in replica_state(rail_volts).items()]
+    return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+
+
+def footer_lines(code, level):
+    lines = [f"Vslp SLP 0 {level}"]
     lines += [f"Vcode{bit} CODE{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(6)]
     lines.append("XFOOT FON G0 G1 G2 G3 G4 G5 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SLP VVSS VDD VSS rf_footdrv")
-    grounded = " ".join(["VSS"] * 32)
-    for column in range(16):
-        lines.append(f"XCOL{column} SO{column} {grounded} VSS VSS VDD SLP FON G5 G4 {CLAMP_GX[column]} "
-                     f"VVSS VDDA VDD VSS rf_column")
-    lines.append("XREP DET VSS VDD VSS VVSS VDDA VDD VSS rf_replica")
-    nodes = []
-    for column in range(16):
-        for row in range(16):
-            bit = words[row] >> column & 1
-            nodes += [f"v(xcol{column}.xcell{row}.q)={level * bit}", f"v(xcol{column}.xcell{row}.qb)={level * (1 - bit)}"]
-    nodes += [f"v(xrep.q)={level - 0.3:.3f}", f"v(xrep.qb)={forced:.3f}"]
-    lines += [".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
-    lines.append(f"Vforce VVSS 0 {forced:.4f}")
     return lines
+
+
+def footer_current(code, name):
+    """Current that the footer sinks from a forced rail, over the rail, at one clamp code (rf_footdrv and 16 slices)."""
+    level = vdd()
+    where = folder() / name
+    lines = [f"Vdd VDD 0 {level}", "Vss VSS 0 0", "Vforce VVSS 0 0"] + footer_lines(code, level)
+    lines += [f"XSLICE{column} VVSS FON G5 G4 {CLAMP_GX[column]} VSS rf_footslice" for column in range(16)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc vforce 0 {level:.3f} 0.005", "let sunk = -i(vforce)", "wrdata sweep.txt sunk", ".endc"]
+    spice.run(deck(f"rf16x16 footer at code {code}", lines), where, "sweep")
+    data = np.loadtxt(where / "sweep.txt", skiprows=1)
+    return data[:, 0], data[:, 1]
+
+
+def sleeping_column(forced, name, column=0):
+    """One sleeping column and the replica with the rail held at forced, every clamp unit deselected.
+
+    The sixteen columns hold the same devices and, in sleep, the same pin levels, and a cell is symmetric, so
+    it draws the same currents whichever value it stores. The array therefore draws sixteen times the currents
+    of one column, solved here storing ones, which is the state the solver's gmin stepping reaches even where
+    it drops the nodesets; the stored count is checked. Returns the current pushed into the rail and the
+    current drawn from VDDA, each for the whole array and replica.
+    """
+    level = vdd()
+    grounded = " ".join(["VSS"] * 32)
+    lines = [f"Vdd VDD 0 {level}", f"Vdda_column VDDA_COLUMN 0 {level}", f"Vdda_replica VDDA_REPLICA 0 {level}",
+             "Vss VSS 0 0", f"Vslp SLP 0 {level}", "Vfon FON 0 0",
+             f"Vforce VVSS 0 {forced:.4f}", "Vcolumn VVSS VVSS_COLUMN 0", "Vreplica VVSS VVSS_REPLICA 0",
+             f"XCOL{column} SO {grounded} VSS VSS VDD SLP FON VSS VSS VSS VVSS_COLUMN VDDA_COLUMN VDD VSS rf_column",
+             "XREP DET VSS VDD VSS VVSS_REPLICA VDDA_REPLICA VDD VSS rf_replica"]
+    nodes = []
+    for row in range(16):
+        nodes += [f"v(xcol{column}.xcell{row}.q)={level}", f"v(xcol{column}.xcell{row}.qb)={forced:.4f}"]
+    nodes += [f"v(xrep.q)={level - 0.3:.3f}", f"v(xrep.qb)={forced:.4f}",
+              f"v(xrep.xdum0.q)={level}", f"v(xrep.xdum0.qb)={forced:.4f}",
+              f"v(xrep.xdum1.qb)={level}", f"v(xrep.xdum1.q)={forced:.4f}"]
+    lines += [".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    lines += [".option itl1=1000", ".control", "set num_threads=1", "op",
+              "let column_push = -i(vcolumn)", "let replica_push = -i(vreplica)",
+              "let column_supply = -i(vdda_column)", "let replica_supply = -i(vdda_replica)", "let high_rows = 0"]
+    lines += [f"let high_rows = high_rows + (v(xcol{column}.xcell{row}.q) gt v(xcol{column}.xcell{row}.qb))" for row in range(16)]
+    lines += ["print column_push replica_push column_supply replica_supply high_rows", ".endc"]
+    values, _ = spice.run(deck("rf16x16 one sleeping column and the replica, clamp off", lines), folder() / name, "op")
+    names = ("column_push", "replica_push", "column_supply", "replica_supply", "high_rows")
+    column_push, replica_push, column_supply, replica_supply, high_rows = spice.finite(values, *names)
+    if int(high_rows) != 16:
+        raise spice.SimulationError(f"the operating point stores {int(high_rows)} ones in column {column}, not 16")
+    return 16 * column_push + replica_push, 16 * column_supply + replica_supply
+
+
+def cells_current(forced, name):
+    """Current that the sleeping array and replica push into a rail held at forced, every clamp unit deselected."""
+    return sleeping_column(forced, name)[0]
 
 
 def replica_loss_rail(name="replica", ramp=1.0):
@@ -86,26 +161,50 @@ def replica_loss_rail(name="replica", ramp=1.0):
     return loss
 
 
-def pushed_at(code, words, forced, name):
-    """Current that the sleeping array at a code pushes into a rail held at forced (negative: the clamp wins)."""
-    lines = sleeping_array(code, vdd(), words, forced)
-    lines += [".control", "set num_threads=1", "op", "let pushed = i(vforce)", "print pushed", ".endc"]
-    values, _ = spice.run(deck(f"rf16x16 trial at code {code}", lines), folder() / name, "op")
-    return spice.finite(values, "pushed")[0]
+def pushed(cells, foot, code, forced):
+    """Net current into a rail held at forced at a clamp code: the cells' push less what the selected units add."""
+    volts, sunk = foot[code]
+    _, sunk_off = foot[0]
+    return cells - float(np.interp(forced, volts, sunk)) + float(np.interp(forced, volts, sunk_off))
 
 
-def settle(code, words, name, start=0.0, step=0.01):
-    """Settled rail at a code from a sweep of the forced rail, with the array supply current there and at start."""
+def settled_rail(grid, cells, foot_code, foot_off):
+    """Rail where the cells' push, interpolated over a grid of held rails, meets what the selected units add.
+
+    The search starts at the grid's lowest rail, where the cells must still push current into the rail.
+    """
+    volts, sunk = foot_code
+    added = sunk - foot_off[1]
+    inside = (volts >= grid[0]) & (volts <= grid[-1])
+    net = np.interp(volts[inside], grid, cells) - added[inside]
+    return rail.settled_rail(volts[inside], net)
+
+
+def replica_after_sleep(rail_volts, name, ramp=1.0):
+    """DET after the replica, written 1, sleeps with its rail at rail_volts and wakes.
+
+    The source on the replica's rail pin plays the settled rail of the array and footer, which comes from their
+    own operating points. It rises slowly, as the real rail does, holds, and falls back to VSS at wake; the
+    detector is then enabled and DET is sampled 5 ns later.
+    """
     level = vdd()
-    where = folder() / name
-    lines = sleeping_array(code, level, words, start)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vforce {start:.3f} {level - 0.1:.3f} {step}", "let pushed = i(vforce)", "let array_current = -i(vdda)",
-              "wrdata sweep.txt pushed array_current", ".endc"]
-    spice.run(deck(f"rf16x16 sleeping array at code {code}", lines), where, "sweep")
-    data = np.loadtxt(where / "sweep.txt", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 3:
-        raise spice.SimulationError(f"unexpected sweep record in {where}")
-    volts, pushed, current = data.T
-    level_settled = rail.settled_rail(volts, pushed)
-    return level_settled, float(np.interp(level_settled, volts, current)), float(current[0])
+    wake = ramp + 20e-9
+    stop = wake + 20e-9
+    lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0",
+             f"Vwe WE_SRC 0 PWL(0 0 1n 0 1.05n {level} 4n {level} 4.05n 0)",
+             f"Vd D_SRC 0 {level}",
+             f"Ven EN_SRC 0 PWL(0 0 {wake + 5e-9:.15g} 0 {wake + 5.05e-9:.15g} {level})",
+             f"Vforce VVSS 0 PWL(0 0 10n 0 {ramp:.15g} {rail_volts:.4f} {wake:.15g} {rail_volts:.4f} {wake + 1e-9:.15g} 0)",
+             "Xbuf_we REP_WE WE_SRC VDD VSS sg13g2_buf_1", "Xbuf_d REP_D D_SRC VDD VSS sg13g2_buf_1",
+             "Xbuf_en DET_EN EN_SRC VDD VSS sg13g2_buf_1",
+             "XREP DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS rf_replica",
+             "Xload DET_Q VSS DET VDD VDD VSS sg13g2_dfrbpq_1",
+             ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {stop:.15g}",
+             f"meas tran det_v find v(det) at={stop - 1e-9:.15g}", f"meas tran rail_v find v(vvss) at={wake - 1e-9:.15g}",
+             f"meas tran q_asleep find v(xrep.q) at={wake - 1e-9:.15g}", f"meas tran qb_asleep find v(xrep.qb) at={wake - 1e-9:.15g}",
+             ".endc"]
+    values, _ = spice.run(deck("rf16x16 replica through a sleep", lines), folder() / name, "tran")
+    det, held_rail = spice.finite(values, "det_v", "rail_v")
+    if abs(held_rail - rail_volts) > 0.01:
+        raise spice.SimulationError(f"the replica's rail reached {held_rail:.3f} V, not {rail_volts:.3f} V")
+    return det

@@ -1,7 +1,5 @@
 """Whole-macro transients: write and read a pattern, sleep at a clamp code from the settled rail, wake, read."""
-import math
-
-from rfmeas import bench, pattern, spice, stimulus, waveform
+from rfmeas import bench, figures, pattern, spice, stimulus, waveform
 
 WORDS, BITS = 16, 16
 FIRST_RISE = 5e-9
@@ -22,7 +20,7 @@ def core_lines():
                      + ["REP_WE", "REP_D", "DET_EN", "VVSS", "VDDA", "VDD", "VSS"])
     lines = [f".include {bench.ROOT}/spice/rf_core.sp", f"XCORE {ports} rf_core"]
     for name in OUTPUTS + ["DET"]:
-        lines += [f"Xload_{name} load_{name} VSS {name} VDD VDD VSS sg13g2_dfrbpq_1", f"Cwire_{name} {name} VSS 10f"]
+        lines += [f"Xload_{name} load_{name} VSS {name} VBENCH VBENCH VSS sg13g2_dfrbpq_1", f"Cwire_{name} {name} VSS 10f"]
     return lines
 
 
@@ -34,24 +32,18 @@ def clock(pins, stop):
         time += bench.PERIOD
 
 
-def cell_nodesets(words, level, replica_parked=True):
-    nodes = []
-    for row, word in enumerate(words):
-        for column in range(BITS):
-            bit = word >> column & 1
-            nodes += [f"v(xcore.xcol{column}.xcell{row}.q)={level * bit}",
-                      f"v(xcore.xcol{column}.xcell{row}.qb)={level * (1 - bit)}"]
-    if replica_parked:
-        nodes += ["v(xcore.xrep.q)=0", f"v(xcore.xrep.qb)={level}"]
-    return [".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+def vector(node):
+    return node if node.startswith("i(") else f"v({node})"
 
 
-def transient(pins, stop, saved, extra=()):
+def transient(pins, stop, saved, extra=(), uic=False):
+    """A transient of the whole macro. With uic it starts from the initial conditions given, without an
+    operating point, which for 4,000 devices asleep would take ngspice's gmin stepping many minutes."""
     level = bench.vdd()
     lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + core_lines() + list(extra)
-    lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(f"v({node})" for node in saved), f"tran 20p {stop:.4g}",
-              "wrdata wave.txt " + " ".join(f"v({node})" for node in saved), ".endc"]
+    lines += [".option method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(map(vector, saved)), f"tran 100p {stop:.4g} 0 1n{' uic' if uic else ''}",
+              "wrdata wave.txt " + " ".join(map(vector, saved)), ".endc"]
     return lines
 
 
@@ -59,7 +51,8 @@ def write_then_read(words, code):
     """Cycle k writes word k and reads word k-1, so the two ports work in the same cycle on different rows."""
     pins = stimulus.Pins(INPUTS)
     pins.set_bus("CODE", 6, 0, code)
-    pins.set("REP_WE", 1e-9, 1)  # park the replica in its strong state
+    pins.set("REP_D", 0, 1)  # write the replica, as calibration leaves it
+    pins.set("REP_WE", 1e-9, 1)
     pins.set("REP_WE", 3e-9, 0)
     reads = []
     for cycle in range(WORDS + 1):
@@ -83,6 +76,7 @@ def sleep_then_read(code, sleep_cycles):
     pins = stimulus.Pins(INPUTS)
     pins.set_bus("CODE", 6, 0, code)
     pins.set("SLEEP", 0, 1)
+    pins.set("REP_D", 0, 1)
     wake = rise(sleep_cycles) - bench.PERIOD / 2
     pins.set("SLEEP", wake, 0)
     reads = []
@@ -109,15 +103,16 @@ def run_pattern(name, words, code, rail, sleep_cycles):
     saved = [f"q{bit}" for bit in range(BITS)] + ["vvss", "xcore.wden", "xcore.dwl_w"] + [f"xcore.wwl{row}" for row in range(WORDS)]
     pins, reads, stop = write_then_read(words, code)
     where = bench.folder() / f"{name}_active"
-    spice.run(bench.deck(f"rf16x16 {name} written and read", transient(pins, stop, saved)), where, "tran")
+    start = bench.cell_states(pattern.inverse(words, BITS), level, 0.0, prefix="xcore.")
+    spice.run(bench.deck(f"rf16x16 {name} written and read", transient(pins, stop, saved, start, uic=True)), where, "tran")
     before, time, signals = sampled(where, reads, saved)
     active = (time, signals)
 
     saved_sleep = [f"q{bit}" for bit in range(BITS)] + ["vvss"]
     pins, reads, stop = sleep_then_read(code, sleep_cycles)
-    extra = cell_nodesets(words, level) + [f".ic v(vvss)={rail:.4f}"]
+    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"]
     where = bench.folder() / f"{name}_sleep"
-    spice.run(bench.deck(f"rf16x16 {name} slept and read", transient(pins, stop, saved_sleep, extra)), where, "tran")
+    spice.run(bench.deck(f"rf16x16 {name} slept and read", transient(pins, stop, saved_sleep, extra, uic=True)), where, "tran")
     after, time, signals = sampled(where, reads, saved_sleep)
     slept = (time, signals)
     tagged = [(name, "before", word, value) for word, value in before] + [(name, "after", word, value) for word, value in after]
@@ -126,13 +121,8 @@ def run_pattern(name, words, code, rail, sleep_cycles):
 
 def wden_after_wwl(time, signals, level):
     """Least time from a written word line falling to WDEN falling, over the write cycles (positive is safe)."""
-    least = math.inf
-    for row in range(WORDS):
-        start = rise(row)
-        line = waveform.first_crossing(time, signals[f"v(xcore.wwl{row})"], level / 2, start, "fall")
-        release = waveform.first_crossing(time, signals["v(xcore.wden)"], level / 2, start, "fall")
-        least = min(least, release - line)
-    return least
+    lines = [signals[f"v(xcore.wwl{row})"] for row in range(WORDS)]
+    return figures.release_after_line(time, lines, signals["v(xcore.wden)"], [rise(row) for row in range(WORDS)], level)
 
 
 def checkerboard_run(code, rail, sleep_cycles):
@@ -152,3 +142,98 @@ def checkerboard_run(code, rail, sleep_cycles):
     figures["vvss_peak_mv"] = max(figures.pop("vvss_peak_mv_checkerboard"), figures.pop("vvss_peak_mv_inverse"))
     figures["words_wrong"] = sum(1 for name, _, word, value in reads if value != expected[name][word])
     return figures, reads, expected
+
+
+def run(name, pins, stop, saved, extra=(), uic=False):
+    where = bench.folder() / name
+    spice.run(bench.deck(f"rf16x16 {name}", transient(pins, stop, saved, extra, uic)), where, "tran")
+    return waveform.read_wrdata(where / "wave.txt", [vector(node) for node in saved])
+
+
+def power_up():
+    """Initial conditions for a run that starts awake without an operating point: a checkerboard in the array."""
+    return bench.cell_states(pattern.checkerboard(WORDS, BITS), bench.vdd(), 0.0, prefix="xcore.")
+
+
+def q_names():
+    return [f"v(q{bit})" for bit in range(BITS)]
+
+
+def read_access():
+    """Write two words of opposite bits, read both, then a write-only cycle. Every Q bit changes in the second read."""
+    first, second = 0x5555, 0xAAAA
+    pins = stimulus.Pins(INPUTS)
+    pins.set("REP_D", 0, 1)
+    steps = [(1, 0, 3, first, None), (1, 1, 5, second, 3), (0, 1, None, None, 5), (1, 0, 7, 0x0F0F, None)]
+    for cycle, (write, read, waddr, data, raddr) in enumerate(steps):
+        start = 0 if cycle == 0 else rise(cycle) - bench.PERIOD / 2
+        pins.set("WE", start, write)
+        pins.set("RE", start, read)
+        if write:
+            pins.set_bus("WA", 4, start, waddr)
+            pins.set_bus("D", BITS, start, data)
+        if read:
+            pins.set_bus("RA", 4, start, raddr)
+    stop = rise(len(steps))
+    clock(pins, stop)
+    saved = ["clk"] + [f"q{bit}" for bit in range(BITS)]
+    time, signals = run("read_access", pins, stop, saved, power_up(), uic=True)
+    level = bench.vdd()
+    outputs = [signals[name] for name in q_names()]
+    access, counts = figures.access_time(time, signals["v(clk)"], outputs, rise(2) - 0.5e-9, rise(3), level)
+    held = [len(waveform.crossings(time, signals[name], level / 2, rise(3), stop)) for name in q_names()]
+    first_read = waveform.word_at(time, signals, q_names(), rise(2) - 0.5e-9, level)
+    second_read = waveform.word_at(time, signals, q_names(), rise(3) - 0.5e-9, level)
+    return {
+        "t_access_ns": access * 1e9,
+        "q_crossings_max": max(counts), "q_crossings_min": min(counts),
+        "q_moves_write_only": sum(held),
+        "read_words_ok": int(first_read == first) + int(second_read == second),
+    }
+
+
+def wake(code, rail, sleep_cycles=3, setup=1e-9):
+    """Asleep on the settled rail, SLEEP falls setup before the CLK edge of a read of word 0."""
+    words = pattern.checkerboard(WORDS, BITS)
+    level = bench.vdd()
+    pins = stimulus.Pins(INPUTS)
+    pins.set_bus("CODE", 6, 0, code)
+    pins.set("REP_D", 0, 1)
+    pins.set("SLEEP", 0, 1)
+    pins.set("RE", 0, 1)
+    falling = rise(sleep_cycles) - setup - stimulus.EDGE / 2
+    pins.set("SLEEP", falling, 0)
+    stop = rise(sleep_cycles + 1)
+    clock(pins, stop)
+    start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
+    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"]
+    extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
+    saved = ["sleep"] + [f"q{bit}" for bit in range(BITS)]
+    time, signals = run("wake", pins, stop, saved, extra, uic=True)
+    outputs = [signals[name] for name in q_names()]
+    wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - 1e-9, stop, level)
+    read = waveform.word_at(time, signals, q_names(), stop - 0.5e-9, level)
+    return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "t_ws_ns": (rise(sleep_cycles) - released) * 1e9}
+
+
+def active_power(cycles=20):
+    """Both ports every cycle on alternating addresses and data, then one write-only cycle in which Q must hold."""
+    pins = stimulus.Pins(INPUTS)
+    pins.set("REP_D", 0, 1)
+    words = {5: 0x5555, 10: 0xAAAA}
+    for cycle in range(cycles + 2):
+        start = 0 if cycle == 0 else rise(cycle) - bench.PERIOD / 2
+        write_address = 5 if cycle % 2 else 10
+        pins.set("WE", start, 1)
+        pins.set("RE", start, int(0 < cycle <= cycles))
+        pins.set_bus("WA", 4, start, write_address)
+        pins.set_bus("D", BITS, start, words[write_address] ^ (0xFFFF if cycle >= 2 and cycle % 4 >= 2 else 0))
+        pins.set_bus("RA", 4, start, 10 if cycle % 2 else 5)
+    stop = rise(cycles + 2)
+    clock(pins, stop)
+    saved = [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)"]
+    time, signals = run("active_power", pins, stop, saved, power_up(), uic=True)
+    level = bench.vdd()
+    power = figures.average_power(time, -signals["i(vsupply)"], rise(1), rise(cycles + 1), level)
+    moves = sum(len(waveform.crossings(time, signals[name], level / 2, rise(cycles + 1) + 0.2e-9, stop)) for name in q_names())
+    return {"power_uw": power * 1e6, "q_moves_write_only": moves}

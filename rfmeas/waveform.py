@@ -71,16 +71,22 @@ def level_at(time, volts, t):
     return float(np.interp(t, time, volts))
 
 
-def logic_at(time, volts, t, vdd):
+def logic_value(level, vdd):
     """1 above 0.7 vdd, 0 below 0.3 vdd, None in between."""
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"vdd = {vdd} is not a supply voltage")
-    level = level_at(time, volts, t)
+    if not math.isfinite(level):
+        raise ValueError(f"{level} is not a voltage")
     if level > 0.7 * vdd:
         return 1
     if level < 0.3 * vdd:
         return 0
     return None
+
+
+def logic_at(time, volts, t, vdd):
+    """1 above 0.7 vdd, 0 below 0.3 vdd, None in between."""
+    return logic_value(level_at(time, volts, t), vdd)
 
 
 def crossings(time, volts, level, t0, t1):

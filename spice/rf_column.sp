@@ -94,21 +94,27 @@ XWCP WBLB NCI VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWCN WBLB NCI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * FOOTER SLICE
-* In sleep the active path is off and leaks less than one clamp unit.
-XACT VVSS FON VSS VSS sg13_lv_nmos w=1u l=0.13u  ; 16 in parallel keep active VVSS bounce under 50 mV
-* Clamp units are three diode levels of minimum devices. The top gate is the bit's select line, so a
-* selected unit is diode-connected to VVSS and a deselected one is off. Each slice holds two bit-5
-* units, one bit-4 unit and one unit of the bit that the level above wires to GX.
-XU1A VVSS G5 U1A VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, the weakest unit the kit draws
-XU1B U1A U1A U1B VSS sg13_lv_nmos w=0.15u l=0.13u
-XU1C U1B U1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XU2A VVSS G5 U2A VSS sg13_lv_nmos w=0.15u l=0.13u
-XU2B U2A U2A U2B VSS sg13_lv_nmos w=0.15u l=0.13u
-XU2C U2B U2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XU3A VVSS G4 U3A VSS sg13_lv_nmos w=0.15u l=0.13u
-XU3B U3A U3A U3B VSS sg13_lv_nmos w=0.15u l=0.13u
-XU3C U3B U3B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XU4A VVSS GX U4A VSS sg13_lv_nmos w=0.15u l=0.13u
-XU4B U4A U4A U4B VSS sg13_lv_nmos w=0.15u l=0.13u
-XU4C U4B U4B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XFOOT VVSS FON G5 G4 GX VSS rf_footslice
 .ends rf_column
+
+* The active path is a stacked pair, because a single device off in sleep leaks as much as the weakest
+* codes at fs and would keep code 0 from losing the replica. Clamp units are three diode levels,
+* the top one of minimum width. The top gate is the bit's select line, so a selected unit is diode-connected to
+* VVSS and a deselected one is off. Each slice holds two bit-5 units, one bit-4 unit and one unit of the
+* bit that the level above wires to GX.
+.subckt rf_footslice VVSS FON G5 G4 GX VSS
+XACT1 VVSS FON ACTM VSS sg13_lv_nmos w=1.5u l=0.13u  ; 16 pairs, about 200 ohm for the write current of one word
+XACT2 ACTM FON VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XU1A VVSS G5 U1A VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, sets the unit's current
+XU1B U1A U1A U1B VSS sg13_lv_nmos w=0.6u l=0.13u  ; wider lower levels take less of the rail,
+XU1C U1B U1B VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; so that code 63 still holds at sf 0 C
+XU2A VVSS G5 U2A VSS sg13_lv_nmos w=0.15u l=0.13u
+XU2B U2A U2A U2B VSS sg13_lv_nmos w=0.6u l=0.13u
+XU2C U2B U2B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XU3A VVSS G4 U3A VSS sg13_lv_nmos w=0.15u l=0.13u
+XU3B U3A U3A U3B VSS sg13_lv_nmos w=0.6u l=0.13u
+XU3C U3B U3B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XU4A VVSS GX U4A VSS sg13_lv_nmos w=0.15u l=0.13u
+XU4B U4A U4A U4B VSS sg13_lv_nmos w=0.6u l=0.13u
+XU4C U4B U4B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends rf_footslice

@@ -51,18 +51,26 @@ XWCP WBLB NCI VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWCN WBLB NCI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * FOOTER SLICE
-* In sleep the active path is off and leaks less than one clamp unit.
-XACT VVSS FON VSS VSS sg13_lv_nmos w=1u l=0.13u  ; 16 in parallel keep active VVSS bounce under 50 mV
-* Clamp units are three diode levels of minimum devices. The top gate is the bit's select line, so a
-* selected unit is diode-connected to VVSS and a deselected one is off. Each slice holds two bit-5
-* units, one bit-4 unit and one unit of the bit that the level above wires to GX.
-{units}
+XFOOT VVSS FON G5 G4 GX VSS rf_footslice
 .ends rf_column
 """
 
-UNIT = """XU{n}A VVSS {gate} U{n}A VSS sg13_lv_nmos w=0.15u l=0.13u{note}
-XU{n}B U{n}A U{n}A U{n}B VSS sg13_lv_nmos w=0.15u l=0.13u
-XU{n}C U{n}B U{n}B VSS VSS sg13_lv_nmos w=0.15u l=0.13u"""
+SLICE = """
+* The active path is a stacked pair, because a single device off in sleep leaks as much as the weakest
+* codes at fs and would keep code 0 from losing the replica. Clamp units are three diode levels,
+* the top one of minimum width. The top gate is the bit's select line, so a selected unit is diode-connected to
+* VVSS and a deselected one is off. Each slice holds two bit-5 units, one bit-4 unit and one unit of the
+* bit that the level above wires to GX.
+.subckt rf_footslice VVSS FON G5 G4 GX VSS
+XACT1 VVSS FON ACTM VSS sg13_lv_nmos w=1.5u l=0.13u  ; 16 pairs, about 200 ohm for the write current of one word
+XACT2 ACTM FON VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+{units}
+.ends rf_footslice
+"""
+
+UNIT = """XU{n}A VVSS {gate} U{n}A VSS sg13_lv_nmos w=0.15u l=0.13u{note_top}
+XU{n}B U{n}A U{n}A U{n}B VSS sg13_lv_nmos w=0.6u l=0.13u{note_middle}
+XU{n}C U{n}B U{n}B VSS VSS sg13_lv_nmos w=1.5u l=0.13u{note_bottom}"""
 
 
 def column():
@@ -71,9 +79,12 @@ def column():
     cells = "\n".join(f"XCELL{row} RBL WBL WBLB WWL{row} RWL{row} VDDA VVSS VSS rf_bitcell" for row in range(ROWS))
     wl_wire = "\n".join(f"CWW{row} WWL{row} VSS 0.6f\nCRW{row} RWL{row} VSS 0.6f" for row in range(ROWS))
     gates = ["G5", "G5", "G4", "GX"]
-    units = "\n".join(UNIT.format(n=n + 1, gate=gate, note="  ; minimum, the weakest unit the kit draws" if n == 0 else "")
+    notes = {"note_top": "  ; minimum, sets the unit's current", "note_middle": "  ; wider lower levels take less of the rail,",
+             "note_bottom": "  ; so that code 63 still holds at sf 0 C"}
+    units = "\n".join(UNIT.format(n=n + 1, gate=gate, **(notes if n == 0 else dict.fromkeys(notes, "")))
                       for n, gate in enumerate(gates))
-    return HEAD + f".subckt rf_column {ports}\n\n* CELLS\n{cells}\n" + BODY.format(wl_wire=wl_wire, units=units)
+    return (HEAD + f".subckt rf_column {ports}\n\n* CELLS\n{cells}\n" + BODY.format(wl_wire=wl_wire)
+            + SLICE.format(units=units))
 
 
 if __name__ == "__main__":

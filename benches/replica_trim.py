@@ -1,0 +1,28 @@
+"""The replica holds at the calibrated code and loses its 1 one code weaker, each from its settled rail."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rfmeas import bench, calibrate, pattern, waveform  # noqa: E402
+
+
+def main():
+    words = pattern.checkerboard()
+    found = calibrate.search(words)
+    figures = calibrate.report(found)
+    code, level = found["code"], bench.vdd()
+    if not found["held"] or code == 0:
+        figures |= {"holds_at_code": 0, "fails_one_weaker": 0}
+    else:
+        weaker = calibrate.rail_at(found, code - 1)
+        det_code = bench.replica_after_sleep(found["rail"], "at_code")
+        det_weaker = bench.replica_after_sleep(weaker, "one_weaker")
+        figures["rail_one_weaker_v"] = weaker
+        figures["holds_at_code"] = int(waveform.logic_value(det_code, level) == 1)
+        figures["fails_one_weaker"] = int(waveform.logic_value(det_weaker, level) == 0)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,22 @@
+"""Sleep leakage of the array at the calibrated code, against the same array ungated."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rfmeas import bench, calibrate, leakage, pattern  # noqa: E402
+
+
+def main():
+    found = calibrate.search(pattern.checkerboard())
+    figures = calibrate.report(found)
+    _, asleep = bench.sleeping_column(found["rail"], "asleep")
+    _, ungated = bench.sleeping_column(0.0, "ungated")
+    figures["sleep_current_na"] = asleep * 1e9
+    figures["ungated_current_na"] = ungated * 1e9
+    figures["leak_ratio_pct"] = leakage.leak_ratio_pct(asleep, ungated)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,21 @@
+"""Wake to first valid read: asleep at the calibrated code, SLEEP falls 1 ns before the read's CLK edge."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rfmeas import calibrate, macro, pattern  # noqa: E402
+
+
+def main():
+    found = calibrate.search(pattern.checkerboard())
+    figures = calibrate.report(found)
+    if found["held"]:
+        figures |= macro.wake(found["code"], found["rail"])
+    else:
+        print("no clamp code holds the replica, so the array is not slept")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,103 @@
+Design review findings
+======================
+
+Each finding of the plan's review, its severity, the fix and the test or run that covers it. Rows marked
+*not built* wait for the model or the calibration logic, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Off-finger footer could not span sf and fs (code range 2 to 4 against 20 to 40 needed)
+     - high
+     - Active path plus diode clamp of six binary bits; lower clamp levels widened so code 63 holds at sf
+     - ``tools/sizing.py`` at five corners (doc/sizing.md); rows ``replica_holds`` and ``replica_fails_weaker`` at five corners
+   * - 2
+     - Replica only 12 to 25 mV weaker than an array cell
+     - high
+     - Replica of array sizes with a split supply offset, failing near an array cell supply of 0.47 V
+     - Row ``hold_margin`` (30 samples at tt), with ``replica_offset_mv`` printed beside it
+   * - 3
+     - CAL_ERR did not block sleep
+     - high
+     - rf_cal holds SLEEP low while CAL_ERR is set
+     - *not built*: logic bench case with DET stuck at fail
+   * - 4
+     - CI could not finish on two cores
+     - high
+     - Every calibration trial is an operating point; whole-macro transients capped at 1 ns steps
+     - Wall time printed by ``.ci/run``; each bench's run folder keeps its log
+   * - 5
+     - Write bitlines released while the word line was still high
+     - medium
+     - WDEN is the OR of the write enable and the write decoder's dummy word line far end
+     - Project row ``write_release_after_word_line`` (checkerboard, five corners)
+   * - 6
+     - Output latch opened before the sense resolved, and in write-only cycles
+     - medium
+     - DOEN only in read cycles, after a delay tracking the read dummy word line, closed before precharge
+     - Project rows ``read_crossings``, ``read_crossings_every_bit`` and ``q_holds_write_only``
+   * - 7
+     - Active VVSS bounce about 0.12 V
+     - medium
+     - Read foot on VSS, so only write current reaches VVSS; stacked active path of 16 x 1.5 um pairs
+     - ``vvss_peak_mv`` printed by checkerboard at every corner
+   * - 8
+     - Cell supply in sleep follows VDD
+     - medium
+     - Ripple guard band and recalibration on CAL_START
+     - *not built*: model's code error against ripple
+   * - 9
+     - Replica of larger devices does not track the array cell
+     - medium
+     - Replica keeps the array cell's devices and sizes and sits between two dummies; the every-corner checkerboard sleeps at the calibrated code
+     - Row ``checkerboard`` at five corners
+   * - 10
+     - Reset while data is held destroyed the array
+     - medium
+     - Calibration only after power-on reset or CAL_START
+     - *not built*: logic bench case with a reset after calibration
+   * - 11
+     - Wake target counted a full cycle and no read
+     - medium
+     - SLEEP may fall 1 ns before the read's CLK edge; SLEEP is latched while CLK is low
+     - Row ``wake_time`` at five corners
+   * - 12
+     - Model and transistors compared at different codes
+     - medium
+     - Model leakage taken at the transistors' calibrated code
+     - *not built*: row ``model_leakage``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - Case
+     - What was found
+     - Outcome
+     - Covered by
+   * - 1
+     - The one-sided replica loses margin at fs, and only tt has a mismatch run
+     - The split-offset replica fails at an array cell supply of 0.46 to 0.50 V at every corner (doc/sizing.md). A nominal-SNM row at every corner is not built yet
+     - Listed in ``signoff/pending``
+   * - 2
+     - SLEEP_REQ has no timing against accesses
+     - rf_ctrl latches SLEEP while CLK is low, so a change never cuts an access. The SLEEP_REQ sequence of rf_cal is not built yet
+     - Listed in ``signoff/pending``
+   * - 3
+     - bits_ok could reach 512 with data lost in sleep
+     - Fixed: a bit counts only when every read of it, before and after the sleep, is correct
+     - ``tests/test_pattern.py``; rows ``function_typical`` and ``checkerboard``
+   * - 4
+     - The read access bench left out rf_ctrl
+     - Fixed: read_access simulates the whole rf_core from the CLK pin to Q
+     - Row ``read_access``

@@ -1,0 +1,56 @@
+"""Figures taken from the whole-macro waveforms."""
+import math
+
+import numpy as np
+
+from rfmeas import waveform
+
+
+def access_time(time, clock, outputs, start, stop, vdd):
+    """Latest first crossing of VDD/2 by any output after the clock's rising edge in [start, stop], from that edge.
+
+    Returns (access time, the number of crossings of each output in the window). An output that does not
+    cross leaves the access time undefined (nan), so a read that never arrives cannot pass.
+    """
+    edge = waveform.first_crossing(time, clock, vdd / 2, start, "rise")
+    counts, arrivals = [], []
+    for volts in outputs:
+        found = waveform.crossings(time, volts, vdd / 2, edge, stop)
+        counts.append(len(found))
+        arrivals.append(found[0][0] - edge if found else math.nan)
+    return max(arrivals) if all(map(math.isfinite, arrivals)) else math.nan, counts
+
+
+def release_after_line(time, lines, release, starts, vdd):
+    """Least time from each word line falling to the release signal falling after it, one line per start time."""
+    if len(lines) != len(starts):
+        raise ValueError("one start time is needed for each word line")
+    least = math.inf
+    for volts, start in zip(lines, starts):
+        line = waveform.first_crossing(time, volts, vdd / 2, start, "fall")
+        freed = waveform.first_crossing(time, release, vdd / 2, start, "fall")
+        least = min(least, freed - line)
+    return least
+
+
+def average_power(time, current, start, stop, vdd):
+    """Average of vdd times the current drawn over [start, stop] (the current as the supply delivers it)."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not (math.isfinite(vdd) and vdd > 0) or start >= stop or start < time[0] or stop > time[-1]:
+        raise ValueError("the power window or the supply is not valid")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("the current record holds a value that is not finite")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    return vdd * np.trapezoid(values, points) / (stop - start)
+
+
+def wake_time(time, sleep, outputs, start, stop, vdd):
+    """From SLEEP falling through VDD/2 after start to the last crossing of any output before stop."""
+    released = waveform.first_crossing(time, sleep, vdd / 2, start, "fall")
+    last = []
+    for volts in outputs:
+        found = waveform.crossings(time, volts, vdd / 2, released, stop)
+        last.append(found[-1][0] - released if found else math.nan)
+    return max(last) if all(map(math.isfinite, last)) else math.nan, released

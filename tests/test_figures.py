@@ -1,0 +1,84 @@
+import math
+
+import numpy as np
+import pytest
+
+from rfmeas import figures
+
+TIME = np.linspace(0, 10e-9, 10001)
+
+
+def step(at, rising=True, vdd=1.0):
+    up = np.clip((TIME - at) / 50e-12, 0, 1) * vdd
+    return up if rising else vdd - up
+
+
+def test_access_time_is_the_slowest_output():
+    clock = step(1e-9)
+    outputs = [step(3e-9), step(4e-9, rising=False)]
+    access, counts = figures.access_time(TIME, clock, outputs, 0.5e-9, 9e-9, 1.0)
+    assert access == pytest.approx(3e-9, abs=2e-12)
+    assert counts == [1, 1]
+    swapped, _ = figures.access_time(TIME, clock, outputs[::-1], 0.5e-9, 9e-9, 1.0)
+    assert swapped == access
+
+
+def test_access_time_counts_a_glitch_twice():
+    clock = step(1e-9)
+    glitch = step(2e-9) - step(3e-9) + step(5e-9)
+    _, counts = figures.access_time(TIME, clock, [glitch], 0.5e-9, 9e-9, 1.0)
+    assert counts == [3]
+
+
+def test_missing_read_gives_no_access_time():
+    access, counts = figures.access_time(TIME, step(1e-9), [np.zeros_like(TIME)], 0.5e-9, 9e-9, 1.0)
+    assert math.isnan(access) and counts == [0]
+
+
+def test_clock_falling_edge_is_not_taken_for_the_rising_one():
+    clock = step(1e-9, rising=False) + step(6e-9)
+    access, _ = figures.access_time(TIME, clock, [step(7e-9)], 0.5e-9, 9.5e-9, 1.0)
+    assert access == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_release_after_line_takes_the_least_margin_in_both_orders():
+    lines = [step(2e-9, rising=False), step(2.3e-9, rising=False)]
+    release = step(2.5e-9, rising=False)
+    assert figures.release_after_line(TIME, lines, release, [1e-9, 1e-9], 1.0) == pytest.approx(0.2e-9, abs=2e-12)
+    assert figures.release_after_line(TIME, lines[::-1], release, [1e-9, 1e-9], 1.0) == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_release_before_the_line_is_negative():
+    assert figures.release_after_line(TIME, [step(3e-9, False)], step(2e-9, False), [1e-9], 1.0) < 0
+
+
+def test_average_power_of_a_known_current():
+    current = np.where(TIME < 5e-9, 1e-3, 3e-3)
+    assert figures.average_power(TIME, current, 0, 10e-9, 1.2) == pytest.approx(1.2 * 2e-3, rel=1e-3)
+    assert figures.average_power(TIME, current, 5e-9, 10e-9, 1.2) == pytest.approx(1.2 * 3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(5e-9, 5e-9), (-1e-9, 5e-9), (0, 11e-9)])
+def test_bad_power_window_fails(window):
+    with pytest.raises(ValueError):
+        figures.average_power(TIME, np.ones_like(TIME), *window, 1.2)
+
+
+def test_garbled_current_fails():
+    current = np.ones_like(TIME)
+    current[5] = np.nan
+    with pytest.raises(ValueError):
+        figures.average_power(TIME, current, 0, 10e-9, 1.2)
+
+
+def test_wake_time_runs_to_the_last_output():
+    sleep = step(1e-9, rising=False)
+    outputs = [step(3e-9), step(2e-9, rising=False)]
+    wake, released = figures.wake_time(TIME, sleep, outputs, 0.5e-9, 9e-9, 1.0)
+    assert released == pytest.approx(1.025e-9, abs=2e-12)
+    assert wake == pytest.approx(2e-9, abs=4e-12)
+
+
+def test_wake_with_a_silent_output_is_undefined():
+    wake, _ = figures.wake_time(TIME, step(1e-9, False), [np.zeros_like(TIME)], 0.5e-9, 9e-9, 1.0)
+    assert math.isnan(wake)

@@ -1,0 +1,33 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+
+## Replica with a one-sided supply offset drowned the rail in crowbar current
+
+The first replica fed only the pull-up that holds its written 1 from a supply 0.26 V below VDD, as planned. The opposite pull-up then had a gate drive of 0.26 V, so it sat half on against its pull-down. At tt that crowbar was about 10 nA into the rail, against 0.4 nA from the whole array, and it rose steeply as the rail fell. The rail then moved only 15 to 20 mV per doubling of the clamp, and code 63 could not hold the replica at ss or sf (`tools/sizing.py`, first version, all five corners).
+
+Fix: a split offset. The 1 is held from VDDR, two diode levels down, and the opposite pull-up runs from HM1, one level down, so its gate drive is one level only. The crowbar fell to 18 pA at tt and 2.6 nA at ff 85 C (2% of the array there), while the replica still loses its 1 at an array cell supply of 0.46 to 0.50 V at every corner.
+
+## Replica with both pull-ups offset never lost its state
+
+Moving both pull-ups to VDDR removes the crowbar, but the cell then has no preferred state. Even with a 4x size skew the held state did not fold over before the replica's own supply vanished, so the DC sweep never showed a loss. This variant was dropped for the split offset above.
+
+## Replica write port held QB low in sleep
+
+The replica's write drivers left RWBLB at VSS whenever REP_D was high. In sleep the access device leaked from QB into that bitline and held the written state, so at ss the replica kept its 1 up to a rail near VDD. Fix: both bitlines idle high, as the array's do, and are driven only from REP_WE rising until the replica word line is low again.
+
+## Clamp code range did not span the corners
+
+With three diode levels of minimum devices, one unit at tt was four times the array's current at the replica's loss rail, so tt calibrated to code 1 with no room below. With four levels, code 63 fell short at sf 0 C by a factor of ten, because there the array current is set by the fast PMOS floor while the clamp is slow NMOS run cold. The needed codes spanned 160 to 1 against the 63 to 1 of six binary bits. Fix: three levels with the lower two wider (0.6 and 1.5 um), so that the lower levels take less of the rail. sf now calibrates near code 30 and tt, ff and fs to code 1. The range is spent on the cold corners, and at tt the array sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage there.
+
+## A single active-path device kept code 0 holding at fs
+
+At fs 85 C the sixteen 1 um active-path devices, off in sleep, leaked enough to hold the rail below the replica's loss point with every clamp unit off, which would give CAL_FLOOR. Fix: a stacked pair in each slice, which leaks about ten times less.
+
+## Operating points of the whole array dropped their nodesets
+
+Operating points and DC sweeps of the sleeping array went through gmin stepping, which discards nodesets. Cells landed in other states and the replica's two dummy cells sat at their metastable point, drawing 14 uA. An attempt to hold the stored nodes with initial conditions and read the rail current 100 ps into a transient failed too, because at picoampere levels the displacement currents of nodes still settling swamp the DC current. Fix: the array's current is taken from one column and the replica in a true operating point (sixteen columns are identical and a cell draws the same whichever value it stores), with a raised iteration limit and a check of the stored count. The replica's loss rail comes from a one-second ramp of its rail in a transient.
+
+## Whole-macro transient ran slowly and then stopped
+
+A transient step of 20 ps capped ngspice's time step at 20 ps, so 175 ns of the whole macro took over 15 minutes. With the KLU solver and a 1 ns cap the run stopped with "timestep too small" at the supply node. Fix: gear integration with the default solver and a 1 ns cap on the step.
