@@ -181,7 +181,7 @@ def read_access():
     level = bench.vdd()
     outputs = [signals[name] for name in q_names()]
     access, counts = figures.access_time(time, signals["v(clk)"], outputs, rise(2) - 0.5e-9, rise(3), level)
-    held = [len(waveform.crossings(time, signals[name], level / 2, rise(3), stop)) for name in q_names()]
+    held = [len(waveform.crossings(time, signals[name], level / 2, rise(3), stop - 0.1e-9)) for name in q_names()]
     first_read = waveform.word_at(time, signals, q_names(), rise(2) - 0.5e-9, level)
     second_read = waveform.word_at(time, signals, q_names(), rise(3) - 0.5e-9, level)
     return {
@@ -211,7 +211,7 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
     saved = ["sleep"] + [f"q{bit}" for bit in range(BITS)]
     time, signals = run("wake", pins, stop, saved, extra, uic=True)
     outputs = [signals[name] for name in q_names()]
-    wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - 1e-9, stop, level)
+    wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - 1e-9, stop - 0.1e-9, level)
     read = waveform.word_at(time, signals, q_names(), stop - 0.5e-9, level)
     return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "t_ws_ns": (rise(sleep_cycles) - released) * 1e9}
 
@@ -235,5 +235,5 @@ def active_power(cycles=20):
     time, signals = run("active_power", pins, stop, saved, power_up(), uic=True)
     level = bench.vdd()
     power = figures.average_power(time, -signals["i(vsupply)"], rise(1), rise(cycles + 1), level)
-    moves = sum(len(waveform.crossings(time, signals[name], level / 2, rise(cycles + 1) + 0.2e-9, stop)) for name in q_names())
+    moves = sum(len(waveform.crossings(time, signals[name], level / 2, rise(cycles + 1) + 0.2e-9, stop - 0.1e-9)) for name in q_names())
     return {"power_uw": power * 1e6, "q_moves_write_only": moves}

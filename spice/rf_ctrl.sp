@@ -30,34 +30,54 @@ XP_CLKI CLKI CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; twice the NMOS, its ris
 C_CLKB CLKB VSS 15f  ; wire estimate, along the latch row
 C_CLKI CLKI VSS 15f  ; wire estimate, along the latch row
 
+* LATCH CLOCKS
+* The write latches open only once WDEN has fallen, and the read latches once DWL_R has fallen. New data
+* and addresses therefore never reach a word line that is still falling from the last cycle, which had
+* written the next cycle's data into the row just written.
+* clkw = or(CLKI, WDEN), clkr = or(CLKI, DWL_R)
+XN_CLKWA CLKW_B CLKI VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; nor pull-down pair
+XN_CLKWB CLKW_B WDEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XP_CLKWA CLKW_M CLKI VDD VDD sg13_lv_pmos w=2.4u l=0.13u  ; two-high stack, drives 21 latch input gates, about 15 fF
+XP_CLKWB CLKW_B WDEN CLKW_M VDD sg13_lv_pmos w=2.4u l=0.13u
+XN_CLKW CLKW CLKW_B VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 21 latches, about 25 fF
+XP_CLKW CLKW CLKW_B VDD VDD sg13_lv_pmos w=2.4u l=0.13u  ; twice the NMOS, closes the latches as CLK rises
+XN_CLKRA CLKR_B CLKI VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; nor pull-down pair
+XN_CLKRB CLKR_B DWL_R VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP_CLKRA CLKR_M CLKI VDD VDD sg13_lv_pmos w=1.2u l=0.13u  ; two-high stack, drives 5 latch input gates
+XP_CLKRB CLKR_B DWL_R CLKR_M VDD sg13_lv_pmos w=1.2u l=0.13u
+XN_CLKR CLKR CLKR_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; 5 latches
+XP_CLKR CLKR CLKR_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u  ; twice the NMOS
+C_CLKW CLKW VSS 10f  ; wire estimate, along the write latches
+C_CLKWB CLKW_B VSS 10f  ; wire estimate, along the write latches
+
 * INPUT LATCHES
-XLATCH_WE WE_L WE CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_RE RE_L RE CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_WE WE_L WE CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_RE RE_L RE CLKR CLKR_B VDD VSS rf_ctrl_latch
 XLATCH_SLEEP SLEEP_L SLEEP CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_WA0 WA_L0 WA0 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_WA1 WA_L1 WA1 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_WA2 WA_L2 WA2 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_WA3 WA_L3 WA3 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_RA0 RA_L0 RA0 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_RA1 RA_L1 RA1 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_RA2 RA_L2 RA2 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_RA3 RA_L3 RA3 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D0 DL0 D0 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D1 DL1 D1 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D2 DL2 D2 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D3 DL3 D3 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D4 DL4 D4 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D5 DL5 D5 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D6 DL6 D6 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D7 DL7 D7 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D8 DL8 D8 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D9 DL9 D9 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D10 DL10 D10 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D11 DL11 D11 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D12 DL12 D12 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D13 DL13 D13 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D14 DL14 D14 CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_D15 DL15 D15 CLKI CLKB VDD VSS rf_ctrl_latch
+XLATCH_WA0 WA_L0 WA0 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_WA1 WA_L1 WA1 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_WA2 WA_L2 WA2 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_WA3 WA_L3 WA3 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_RA0 RA_L0 RA0 CLKR CLKR_B VDD VSS rf_ctrl_latch
+XLATCH_RA1 RA_L1 RA1 CLKR CLKR_B VDD VSS rf_ctrl_latch
+XLATCH_RA2 RA_L2 RA2 CLKR CLKR_B VDD VSS rf_ctrl_latch
+XLATCH_RA3 RA_L3 RA3 CLKR CLKR_B VDD VSS rf_ctrl_latch
+XLATCH_D0 DL0 D0 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D1 DL1 D1 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D2 DL2 D2 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D3 DL3 D3 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D4 DL4 D4 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D5 DL5 D5 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D6 DL6 D6 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D7 DL7 D7 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D8 DL8 D8 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D9 DL9 D9 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D10 DL10 D10 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D11 DL11 D11 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D12 DL12 D12 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D13 DL13 D13 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D14 DL14 D14 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_D15 DL15 D15 CLKW CLKW_B VDD VSS rf_ctrl_latch
 
 * SLEEP
 XN_SLPN SLP_N SLEEP_L VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; SLP stage, two enable gates, footer driver, about 20 fF

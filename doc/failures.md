@@ -31,3 +31,7 @@ Operating points and DC sweeps of the sleeping array went through gmin stepping,
 ## Whole-macro transient ran slowly and then stopped
 
 A transient step of 20 ps capped ngspice's time step at 20 ps, so 175 ns of the whole macro took over 15 minutes. With the KLU solver and a 1 ns cap the run stopped with "timestep too small" at the supply node. Fix: gear integration with the default solver and a 1 ns cap on the step.
+
+## The next cycle's data was written into the row just written
+
+In the first whole-macro run every write was overwritten by the data of the following cycle. The input latches were transparent from CLK falling, while the written word line still took about 0.3 ns to fall through the decoder and WDEN held the write drivers on for longer still, so the new data reached the bitlines with the old row open. The unit benches of the control block and the decoder could not show it, because neither had cells on its word lines. Fix: the write latches (WE, WA, D) open only once WDEN has fallen and the read latches (RE, RA) once the read dummy word line has fallen, from two NOR-derived latch clocks in rf_ctrl.
