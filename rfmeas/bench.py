@@ -36,32 +36,38 @@ def deck(title, body):
 
 
 def supplies(level):
-    """The macro's VDD through 0.5 ohm, the array supply VDDA and the periphery VDD each behind an ammeter,
-    and a separate bench supply for the input buffers and output loads."""
-    return [f"Vsupply SUPPLY 0 {level}", "Rsupply SUPPLY VFEED 0.5",
-            "Vmeas_vdd VFEED VDD 0", "Vmeas_vdda VFEED VDDA 0", "Vss VSS 0 0", f"Vbench VBENCH 0 {level}"]
+    """The macro's VDD through 0.5 ohm, and a separate bench supply for the input buffers and output loads.
+
+    The array supply pin VDDA is tied to VDD. With an ammeter source between them ngspice stopped with
+    "timestep too small" at the feed node."""
+    return [f"Vsupply SUPPLY 0 {level}", "Rsupply SUPPLY VDD 0.5", "Vss VSS 0 0", f"Vbench VBENCH 0 {level}"]
 
 
-def replica_state(rail_volts, name="replica_state"):
-    """The replica's node voltages, written 1 and asleep on a rail held at rail_volts, from an operating point."""
+def replica_state(rail_volts, name="replica_state", settle=10e-3):
+    """The replica's node voltages, written 1 and asleep on a rail held at rail_volts.
+
+    The stored nodes start from initial conditions and the replica alone then settles for 10 ms, which at
+    its picoampere currents takes far longer than at any array node; an operating point of the replica can
+    land on the other state at cold corners.
+    """
     level = vdd()
     lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0", f"Vforce VVSS 0 {rail_volts:.4f}",
              "XREP DET VSS VDD VSS VVSS VDDA VDD VSS rf_replica",
-             f".nodeset v(xrep.q)={level - 0.3:.3f} v(xrep.qb)={rail_volts:.4f}",
-             f".nodeset v(xrep.xdum0.q)={level} v(xrep.xdum0.qb)={rail_volts:.4f}",
-             f".nodeset v(xrep.xdum1.qb)={level} v(xrep.xdum1.q)={rail_volts:.4f}",
-             ".option itl1=1000", ".control", "set num_threads=1", "op"]
+             f".ic v(xrep.q)={level - 0.25:.3f} v(xrep.qb)={rail_volts:.4f}",
+             f".ic v(xrep.xdum0.q)={level} v(xrep.xdum0.qb)={rail_volts:.4f}",
+             f".ic v(xrep.xdum1.qb)={level} v(xrep.xdum1.q)={rail_volts:.4f}",
+             ".control", "set num_threads=1", f"tran {settle / 1000:.6g} {settle:.6g}"]
     nodes = ["q", "qb", "vddr", "hm1", "xdum0.q", "xdum0.qb", "xdum1.q", "xdum1.qb"]
-    lines += [f"let node{index} = v(xrep.{node})" for index, node in enumerate(nodes)]
-    lines += ["print " + " ".join(f"node{index}" for index in range(len(nodes))), ".endc"]
-    values, _ = spice.run(deck("rf16x16 replica asleep", lines), folder() / name, "op")
+    lines += [f"meas tran node{index} find v(xrep.{node}) at={settle:.6g}" for index, node in enumerate(nodes)]
+    lines += [".endc"]
+    values, _ = spice.run(deck("rf16x16 replica asleep", lines), folder() / name, "tran")
     state = dict(zip(nodes, spice.finite(values, *(f"node{index}" for index in range(len(nodes))))))
     if not (state["q"] > state["qb"] and state["xdum0.q"] > state["xdum0.qb"] and state["xdum1.qb"] > state["xdum1.q"]):
         raise spice.SimulationError(f"the replica or a dummy is not in its written state at rail {rail_volts:.3f} V")
     return state
 
 
-def cell_states(words, level, rail_volts, prefix=""):
+def cell_states(words, level, rail_volts, prefix="", tag="state"):
     """Initial conditions of every stored node for a run that starts asleep without an operating point: the
     array's high sides at VDD and low sides on the rail, and the replica and its dummies as they settle there."""
     nodes = []
@@ -72,7 +78,7 @@ def cell_states(words, level, rail_volts, prefix=""):
             if not bit:
                 high, low = low, high
             nodes += [f"{high}={level}", f"{low}={rail_volts:.4f}"]
-    nodes += [f"v({prefix}xrep.{node})={volts:.4f}" for node, volts in replica_state(rail_volts).items()]
+    nodes += [f"v({prefix}xrep.{node})={volts:.4f}" for node, volts in replica_state(rail_volts, f"replica_{tag}").items()]
     return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
 
 

@@ -1,4 +1,6 @@
 """Whole-macro transients: write and read a pattern, sleep at a clamp code from the settled rail, wake, read."""
+import concurrent.futures
+
 from rfmeas import bench, figures, pattern, spice, stimulus, waveform
 
 WORDS, BITS = 16, 16
@@ -17,7 +19,7 @@ def core_lines():
     """rf_core with every input from a kit buffer, each Q on a flop's D pin and 10 fF, DET on a flop."""
     ports = " ".join(OUTPUTS + ["DET", "CLK", "WE"] + [f"WA{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
                      + ["RE"] + [f"RA{bit}" for bit in range(4)] + ["SLEEP"] + [f"CODE{bit}" for bit in range(6)]
-                     + ["REP_WE", "REP_D", "DET_EN", "VVSS", "VDDA", "VDD", "VSS"])
+                     + ["REP_WE", "REP_D", "DET_EN", "VVSS", "VDD", "VDD", "VSS"])
     lines = [f".include {bench.ROOT}/spice/rf_core.sp", f"XCORE {ports} rf_core"]
     for name in OUTPUTS + ["DET"]:
         lines += [f"Xload_{name} load_{name} VSS {name} VBENCH VBENCH VSS sg13g2_dfrbpq_1", f"Cwire_{name} {name} VSS 10f"]
@@ -103,14 +105,14 @@ def run_pattern(name, words, code, rail, sleep_cycles):
     saved = [f"q{bit}" for bit in range(BITS)] + ["vvss", "xcore.wden", "xcore.dwl_w"] + [f"xcore.wwl{row}" for row in range(WORDS)]
     pins, reads, stop = write_then_read(words, code)
     where = bench.folder() / f"{name}_active"
-    start = bench.cell_states(pattern.inverse(words, BITS), level, 0.0, prefix="xcore.")
+    start = bench.cell_states(pattern.inverse(words, BITS), level, 0.0, prefix="xcore.", tag=f"{name}_active")
     spice.run(bench.deck(f"rf16x16 {name} written and read", transient(pins, stop, saved, start, uic=True)), where, "tran")
     before, time, signals = sampled(where, reads, saved)
     active = (time, signals)
 
     saved_sleep = [f"q{bit}" for bit in range(BITS)] + ["vvss"]
     pins, reads, stop = sleep_then_read(code, sleep_cycles)
-    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"]
+    extra = bench.cell_states(words, level, rail, prefix="xcore.", tag=f"{name}_sleep") + [f".ic v(vvss)={rail:.4f}"]
     where = bench.folder() / f"{name}_sleep"
     spice.run(bench.deck(f"rf16x16 {name} slept and read", transient(pins, stop, saved_sleep, extra, uic=True)), where, "tran")
     after, time, signals = sampled(where, reads, saved_sleep)
@@ -130,8 +132,11 @@ def checkerboard_run(code, rail, sleep_cycles):
     expected = {"checkerboard": board, "inverse": pattern.inverse(board, BITS)}
     reads, figures = [], {}
     level = bench.vdd()
-    for name, words in expected.items():
-        tagged, active, slept = run_pattern(name, words, code, rail, sleep_cycles)
+    # The two patterns run side by side, each in its own folders, to halve the bench's wall time.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = {name: pool.submit(run_pattern, name, words, code, rail, sleep_cycles) for name, words in expected.items()}
+    for name in expected:
+        tagged, active, slept = runs[name].result()
         reads += tagged
         time, signals = active
         after_first = time >= rise(0)

@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from rfmeas import bench, holdsnm, rail, spice, waveform
+
+VOLTS = np.linspace(0, 1.2, 241)
+
+
+def test_settled_rail_where_cells_meet_the_added_units():
+    grid = np.linspace(0.2, 1.1, 19)
+    cells = 1e-9 * np.exp(-(grid - 0.4) / 0.1)  # falls a decade every 0.23 V
+    foot_off = (VOLTS, 0 * VOLTS)
+    foot_code = (VOLTS, 1e-9 * np.exp(-(0.4 - VOLTS) / 0.1) * (VOLTS > 0))
+    level = bench.settled_rail(grid, cells, foot_code, foot_off)
+    assert level == pytest.approx(0.4, abs=0.01)
+
+
+def test_stronger_code_settles_lower():
+    grid = np.linspace(0.2, 1.1, 19)
+    cells = 1e-9 * np.exp(-(grid - 0.2) / 0.1)
+    foot_off = (VOLTS, 0 * VOLTS)
+    weak = (VOLTS, 1e-12 * np.exp(VOLTS / 0.1))
+    strong = (VOLTS, 4e-12 * np.exp(VOLTS / 0.1))
+    assert bench.settled_rail(grid, cells, strong, foot_off) < bench.settled_rail(grid, cells, weak, foot_off)
+
+
+def test_deselected_units_are_not_counted_twice():
+    grid = np.linspace(0.2, 1.1, 19)
+    cells = 1e-9 * np.exp(-(grid - 0.2) / 0.1)
+    off = (VOLTS, 1e-10 * VOLTS)
+    code = (VOLTS, 1e-12 * np.exp(VOLTS / 0.1) + 1e-10 * VOLTS)
+    assert bench.settled_rail(grid, cells, code, off) == pytest.approx(
+        bench.settled_rail(grid, cells, (VOLTS, 1e-12 * np.exp(VOLTS / 0.1)), (VOLTS, 0 * VOLTS)), abs=1e-6)
+
+
+def test_cells_that_push_nothing_cannot_settle():
+    grid = np.linspace(0.2, 1.1, 19)
+    with pytest.raises(ValueError):
+        bench.settled_rail(grid, -1e-9 * np.ones_like(grid), (VOLTS, 0 * VOLTS), (VOLTS, 0 * VOLTS))
+
+
+def test_settled_rail_of_a_plain_crossing():
+    assert rail.settled_rail(VOLTS, 0.5 - VOLTS) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_settled_rail_refuses_a_swapped_sign():
+    with pytest.raises(ValueError):
+        rail.settled_rail(VOLTS, VOLTS - 0.5)
+
+
+CELL = """.subckt rf_bitcell RBL WBL WBLB WWL RWL VDD VVSS VSS
+XPU_Q Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; pull-up
+XPD_Q Q QB VVSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPU_B QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPD_B QB Q VVSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPG_Q WBL WWL Q VSS sg13_lv_nmos w=0.20u l=0.13u
+XPG_B WBLB WWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
+XRD RMID QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XRA RBL RWL RMID VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends rf_bitcell"""
+
+
+def test_opened_cell_takes_each_gate_to_its_own_pin():
+    text = holdsnm.opened_halves(CELL)
+    assert "XPU_Q Q IN_QB VDD VDD" in text and "XPD_B QB IN_Q VVSS VSS" in text
+    assert "XRD" not in text and "XPG_Q WBL WWL Q VSS" in text
+    assert "w=0.30u" in text.split("XPD_Q")[1].split("\n")[0]
+
+
+def test_opened_cell_refuses_a_cell_it_cannot_read():
+    with pytest.raises(spice.SimulationError):
+        holdsnm.opened_halves(CELL.replace("XPD_B QB Q VVSS", "XPD_B QB RWL VVSS"))
+
+
+@pytest.mark.parametrize("level, value", [(1.0, 1), (0.1, 0), (0.6, None), (0.85, 1), (0.4, None)])
+def test_logic_value(level, value):
+    assert waveform.logic_value(level, 1.2) == value
+
+
+def test_logic_value_refuses_nan():
+    with pytest.raises(ValueError):
+        waveform.logic_value(float("nan"), 1.2)
