@@ -26,8 +26,8 @@ def core_lines():
     return lines
 
 
-def clock(pins, stop):
-    time = FIRST_RISE
+def clock(pins, stop, first_cycle=0):
+    time = rise(first_cycle)
     while time < stop:
         pins.set("CLK", time, 1)
         pins.set("CLK", time + bench.PERIOD / 2, 0)
@@ -89,7 +89,7 @@ def sleep_then_read(code, sleep_cycles):
         pins.set_bus("RA", 4, start, index)
         reads.append((index, rise(cycle) + SAMPLE_AFTER))
     stop = rise(sleep_cycles + WORDS)
-    clock(pins, stop)
+    clock(pins, stop, first_cycle=sleep_cycles)  # the clock is stopped, low, while the macro sleeps
     return pins, reads, stop
 
 
