@@ -3,7 +3,7 @@ CONFIG := signoff/rf16x16.toml
 CORNER ?= tt
 BENCHES := macro_typical checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake
 
-.PHONY: test unit signoff pending sizing $(BENCHES) main
+.PHONY: test unit signoff pending sizing blocks netlists $(BENCHES) main
 
 # main job: the whole-macro checkerboard with a long sleep at tt
 main: macro_typical
@@ -29,3 +29,8 @@ sizing:
 netlists:
 	$(PYTHON) tools/write_column.py
 	$(PYTHON) tools/write_core.py
+
+# block benches of the decoder and the control block, outside signoff
+blocks:
+	$(PYTHON) tools/ngdev.py benches/unit/rowdec_tt.sp --corner $(CORNER)
+	$(PYTHON) tools/ngdev.py benches/unit/ctrl_tt.sp --corner $(CORNER)

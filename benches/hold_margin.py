@@ -10,6 +10,9 @@ def main():
     found = calibrate.search(pattern.checkerboard())
     figures = calibrate.report(found)
     level = bench.vdd()
+    if not found["held"]:
+        print("no clamp code holds the replica, so the array is not slept")
+        return
     low, high = holdsnm.hold_snm(found["rail"], "snm")
     figures["snm_mv"] = min(low, high) * 1e3
     figures["array_supply_mv"] = (level - found["rail"]) * 1e3

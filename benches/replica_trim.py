@@ -14,12 +14,20 @@ def main():
     if not found["held"] or code == 0:
         figures |= {"holds_at_code": 0, "fails_one_weaker": 0}
     else:
-        weaker = calibrate.rail_at(found, code - 1)
+        # Both are taken again here, in folders of their own, rather than read back from the search.
         det_code = bench.replica_after_sleep(found["rail"], "at_code")
-        det_weaker = bench.replica_after_sleep(weaker, "one_weaker")
-        figures["rail_one_weaker_v"] = weaker
         figures["holds_at_code"] = int(waveform.logic_value(det_code, level) == 1)
-        figures["fails_one_weaker"] = int(waveform.logic_value(det_weaker, level) == 0)
+        try:
+            weaker = calibrate.rail_at(found, code - 1)
+        except ValueError:
+            figures["fails_one_weaker"] = 1  # the rail rises past the top of the solved span
+        else:
+            figures["rail_one_weaker_v"] = weaker
+            if weaker >= found["loss_rail"]:
+                figures["fails_one_weaker"] = 1  # above the loss rail the replica's own supply has collapsed
+            else:
+                det_weaker = bench.replica_after_sleep(weaker, "one_weaker")
+                figures["fails_one_weaker"] = int(waveform.logic_value(det_weaker, level) == 0)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

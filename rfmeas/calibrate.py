@@ -1,33 +1,40 @@
 """The clamp-code search on transistors, as the calibration state machine runs it, one DC sweep a trial."""
 import numpy as np
 
-from rfmeas import bench, trim
+from rfmeas import bench, trim, waveform
 
 
-def search(words, below=0.3, step=0.05):
+def search(words, low=0.15, step=0.05):
     """Lowest clamp code that holds the replica over the sleeping array storing words, and its settled rail.
 
-    A trial holds exactly when the rail settles below the rail at which the replica loses its 1. The cells'
-    current into the rail falls and the clamp's rises as the rail rises, so that is when, with the rail held
-    at the loss point, the clamp sinks more than the cells push. By Kirchhoff's law at the rail, the cells
-    (one operating point) and the footer at each trial code (one operating point each) are solved apart.
-    The cells are also solved on a grid of rails, from which the settled rail of any code follows.
+    Each trial is what the state machine sees: the replica, written 1, sleeps on the rail that the array and
+    the footer settle to at the trial code, wakes, and DET is read. The settled rail comes from Kirchhoff's
+    law at the rail, between the array's current on a grid of held rails (sixteen times one column, from
+    operating points) and the footer's current at the trial code (a DC sweep of rf_footdrv and 16 slices).
+    A code whose rail does not settle below the top of the grid loses the replica, and so does one whose rail
+    lies above the replica's loss rail: there the replica's own supply has collapsed, and whichever state it
+    wakes into is chance.
     """
+    top = bench.vdd() - 0.05
+    grid = np.round(np.arange(low, top + step / 2, step), 4)
+    curve = np.array([bench.cells_current(rail, f"cells_{rail:.3f}") for rail in grid])
     loss = bench.replica_loss_rail()
-    cells = bench.cells_current(loss, "cells_at_loss")
-    foot = {0: bench.footer_current(0, "footer_code0")}
+    found = {"cells": (grid, curve), "foot": {0: bench.footer_current(0, "footer_code0")}, "rails": {}, "loss_rail": loss}
 
     def hold(code):
-        if code not in foot:
-            foot[code] = bench.footer_current(code, f"footer_code{code}")
-        return bench.pushed(cells, foot, code, loss) < 0
+        try:
+            level = rail_at(found, code)
+        except ValueError:
+            found["rails"][code] = None
+            return False
+        found["rails"][code] = level
+        if level >= loss:
+            return False
+        det = bench.replica_after_sleep(level, f"trial_code{code}")
+        return waveform.logic_value(det, bench.vdd()) == 1
 
-    found = trim.search(hold)
-    top = bench.vdd() - 0.05
-    grid = sorted({round(loss, 4), *np.round(np.arange(max(loss - below, 0.05), top, step), 4)})
-    curve = [cells if rail == round(loss, 4) else bench.cells_current(rail, f"cells_{rail:.3f}") for rail in grid]
-    found |= {"loss_rail": loss, "cells": (np.array(grid), np.array(curve)), "foot": foot}
-    found["rail"] = rail_at(found, found["code"])
+    found |= trim.search(hold)
+    found["rail"] = found["rails"][found["code"]]
     return found
 
 
@@ -42,5 +49,8 @@ def rail_at(found, code):
 
 def report(found):
     """The figures every calibrated bench prints."""
-    return {"cal_code": found["code"], "cal_err": int(found["err"]), "cal_floor": int(found["floor"]),
-            "cal_rail_v": found["rail"], "replica_loss_rail_v": found["loss_rail"]}
+    figures = {"cal_code": found["code"], "cal_err": int(found["err"]), "cal_floor": int(found["floor"]),
+               "replica_loss_rail_v": found["loss_rail"]}
+    if found["rail"] is not None:
+        figures["cal_rail_v"] = found["rail"]
+    return figures

@@ -47,10 +47,15 @@ def average_power(time, current, start, stop, vdd):
 
 
 def wake_time(time, sleep, outputs, start, stop, vdd):
-    """From SLEEP falling through VDD/2 after start to the last crossing of any output before stop."""
+    """From SLEEP falling through VDD/2 after start to the last crossing of any output before stop.
+
+    Outputs that already held their value do not cross and are not counted; the caller checks the word read.
+    With no crossing at all the time is undefined (nan).
+    """
     released = waveform.first_crossing(time, sleep, vdd / 2, start, "fall")
     last = []
     for volts in outputs:
         found = waveform.crossings(time, volts, vdd / 2, released, stop)
-        last.append(found[-1][0] - released if found else math.nan)
-    return max(last) if all(map(math.isfinite, last)) else math.nan, released
+        if found:
+            last.append(found[-1][0] - released)
+    return max(last) if last else math.nan, released

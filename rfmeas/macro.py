@@ -38,12 +38,12 @@ def vector(node):
     return node if node.startswith("i(") else f"v({node})"
 
 
-def transient(pins, stop, saved, extra=(), uic=False):
+def transient(pins, stop, saved, extra=(), uic=False, careful=False):
     """A transient of the whole macro. With uic it starts from the initial conditions given, without an
     operating point, which for 4,000 devices asleep would take ngspice's gmin stepping many minutes."""
     level = bench.vdd()
     lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + core_lines() + list(extra)
-    lines += [".option method=gear", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".option method=gear" + (" reltol=1e-4" if careful else ""), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(map(vector, saved)), f"tran 100p {stop:.4g} 0 1n{' uic' if uic else ''}",
               "wrdata wave.txt " + " ".join(map(vector, saved)), ".endc"]
     return lines
@@ -106,7 +106,7 @@ def run_pattern(name, words, code, rail, sleep_cycles):
     pins, reads, stop = write_then_read(words, code)
     where = bench.folder() / f"{name}_active"
     start = bench.cell_states(pattern.inverse(words, BITS), level, 0.0, prefix="xcore.", tag=f"{name}_active")
-    spice.run(bench.deck(f"rf16x16 {name} written and read", transient(pins, stop, saved, start, uic=True)), where, "tran")
+    simulate(f"rf16x16 {name} written and read", where, pins, stop, saved, start, uic=True)
     before, time, signals = sampled(where, reads, saved)
     active = (time, signals)
 
@@ -114,7 +114,7 @@ def run_pattern(name, words, code, rail, sleep_cycles):
     pins, reads, stop = sleep_then_read(code, sleep_cycles)
     extra = bench.cell_states(words, level, rail, prefix="xcore.", tag=f"{name}_sleep") + [f".ic v(vvss)={rail:.4f}"]
     where = bench.folder() / f"{name}_sleep"
-    spice.run(bench.deck(f"rf16x16 {name} slept and read", transient(pins, stop, saved_sleep, extra, uic=True)), where, "tran")
+    simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved_sleep, extra, uic=True)
     after, time, signals = sampled(where, reads, saved_sleep)
     slept = (time, signals)
     tagged = [(name, "before", word, value) for word, value in before] + [(name, "after", word, value) for word, value in after]
@@ -149,9 +149,21 @@ def checkerboard_run(code, rail, sleep_cycles):
     return figures, reads, expected
 
 
+def simulate(title, where, pins, stop, saved, extra=(), uic=False):
+    """A whole-macro transient. Where ngspice stops with 'timestep too small', it is run once more with a
+    tenfold tighter reltol, which got past every such stop met here at about twice the run time."""
+    try:
+        spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic)), where, "tran")
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{title}: the first run stopped on its time step, so it runs again with reltol=1e-4")
+        spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True)), where, "tran")
+
+
 def run(name, pins, stop, saved, extra=(), uic=False):
     where = bench.folder() / name
-    spice.run(bench.deck(f"rf16x16 {name}", transient(pins, stop, saved, extra, uic)), where, "tran")
+    simulate(f"rf16x16 {name}", where, pins, stop, saved, extra, uic)
     return waveform.read_wrdata(where / "wave.txt", [vector(node) for node in saved])
 
 

@@ -45,7 +45,7 @@ XDIP DB REP_D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XDIN DB REP_D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XB1P RWBL WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XB2P RWBL DB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XB1N RWBL WEN RBM VSS sg13_lv_nmos w=0.6u l=0.13u  ; stacked pair pulls Q low against the weak pull-up
+XB1N RWBL WEN RBM VSS sg13_lv_nmos w=0.6u l=0.13u  ; stacked pair pulls Q low against its pull-up
 XB2N RBM DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XC1P RWBLB WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XC2P RWBLB REP_D VDD VDD sg13_lv_pmos w=0.3u l=0.13u

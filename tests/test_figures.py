@@ -79,6 +79,13 @@ def test_wake_time_runs_to_the_last_output():
     assert wake == pytest.approx(2e-9, abs=4e-12)
 
 
-def test_wake_with_a_silent_output_is_undefined():
-    wake, _ = figures.wake_time(TIME, step(1e-9, False), [np.zeros_like(TIME)], 0.5e-9, 9e-9, 1.0)
+def test_wake_with_every_output_silent_is_undefined():
+    wake, _ = figures.wake_time(TIME, step(1e-9, False), [np.zeros_like(TIME)] * 2, 0.5e-9, 9e-9, 1.0)
     assert math.isnan(wake)
+
+
+def test_wake_ignores_an_output_that_held_its_value():
+    outputs = [np.zeros_like(TIME), step(4e-9)]
+    wake, _ = figures.wake_time(TIME, step(1e-9, False), outputs, 0.5e-9, 9e-9, 1.0)
+    assert wake == pytest.approx(3e-9, abs=4e-12)
+    assert figures.wake_time(TIME, step(1e-9, False), outputs[::-1], 0.5e-9, 9e-9, 1.0)[0] == wake

@@ -35,3 +35,7 @@ A transient step of 20 ps capped ngspice's time step at 20 ps, so 175 ns of the 
 ## The next cycle's data was written into the row just written
 
 In the first whole-macro run every write was overwritten by the data of the following cycle. The input latches were transparent from CLK falling, while the written word line still took about 0.3 ns to fall through the decoder and WDEN held the write drivers on for longer still, so the new data reached the bitlines with the old row open. The unit benches of the control block and the decoder could not show it, because neither had cells on its word lines. Fix: the write latches (WE, WA, D) open only once WDEN has fallen and the read latches (RE, RA) once the read dummy word line has fallen, from two NOR-derived latch clocks in rf_ctrl.
+
+## Code 0 held the replica in one mismatch sample at tt
+
+In the 30-sample hold_margin run at tt, one sample calibrated to code 0 with CAL_FLOOR set. At tt one clamp unit pulls the rail from about 0.82 V (code 0) to 0.55 V (code 1), while the replica's own mismatch moves its loss rail with a sigma of 39 mV, so a replica that fails 90 mV late is held even by the leakage of the deselected clamp. The hold margin row is still met (the array sleeps lower, not higher), but such a part would report CAL_FLOOR. Not fixed in this revision: a weaker unit for the warm corners needs the code range that sf uses now (see doc/sizing.md).
