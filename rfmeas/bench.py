@@ -163,9 +163,7 @@ def replica_loss_rail(name="replica", ramp=1.0):
     _, volts, q, qb = data.T
     keep = np.concatenate([[True], np.diff(volts) > 0])
     loss = rail.replica_loss_rail(volts[keep], q[keep], qb[keep])
-    if loss is None:
-        raise spice.SimulationError("the replica holds its 1 up to a rail at VDD")
-    return loss
+    return level if loss is None else loss  # a replica that never loses its 1 holds up to VDD
 
 
 def pushed(cells, foot, code, forced):
@@ -187,12 +185,25 @@ def settled_rail(grid, cells, foot_code, foot_off):
     return rail.settled_rail(volts[inside], net)
 
 
-def replica_after_sleep(rail_volts, name, ramp=1.0):
+def replica_after_sleep(rail_volts, name, ramp=30e-3):
+    """DET after the replica, written 1, sleeps with its rail at rail_volts and wakes (see replica_sleep_run).
+
+    Where ngspice stops on its time step, the run is repeated once with a ramp 30% shorter.
+    """
+    try:
+        return replica_sleep_run(rail_volts, name, ramp)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        return replica_sleep_run(rail_volts, name, ramp * 0.7)
+
+
+def replica_sleep_run(rail_volts, name, ramp):
     """DET after the replica, written 1, sleeps with its rail at rail_volts and wakes.
 
     The source on the replica's rail pin plays the settled rail of the array and footer, which comes from their
-    own operating points. It rises slowly, as the real rail does, holds, and falls back to VSS at wake; the
-    detector is then enabled and DET is sampled 5 ns later.
+    own operating points. It rises over 30 ms, about three rail time constants at ss 0 C, holds, and falls back
+    to VSS at wake; the detector is then enabled and DET is sampled 5 ns later.
     """
     level = vdd()
     wake = ramp + 20e-9

@@ -89,9 +89,9 @@ def run(deck, folder, name="run", minutes=30):
                           timeout=minutes * 60)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
+    check_log(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exit code {done.returncode} in {path}")
-    check_log(text)
     values = parse_values(text)
     return values, text
 

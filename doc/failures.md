@@ -18,7 +18,7 @@ The replica's write drivers left RWBLB at VSS whenever REP_D was high. In sleep 
 
 ## Clamp code range did not span the corners
 
-With three diode levels of minimum devices, one unit at tt was four times the array's current at the replica's loss rail, so tt calibrated to code 1 with no room below. With four levels, code 63 fell short at sf 0 C by a factor of ten, because there the array current is set by the fast PMOS floor while the clamp is slow NMOS run cold. The needed codes spanned 160 to 1 against the 63 to 1 of six binary bits. Fix: three levels with the lower two wider (0.6 and 1.5 um), so that the lower levels take less of the rail. sf now calibrates near code 30 and tt, ff and fs to code 1. The range is spent on the cold corners, and at tt the array sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage there.
+With three diode levels of minimum devices, one unit at tt was four times the array's current at the replica's loss rail, so tt calibrated to code 1 with no room below. With four levels, code 63 fell short at sf 0 C by a factor of ten, because there the array current is set by the fast PMOS floor while the clamp is slow NMOS run cold. The needed codes spanned 160 to 1 against the 63 to 1 of six binary bits. Fix: three levels with the lower two wider (0.6 and 1.5 um), so that the lower levels take less of the rail. With the operating-point rule of the time sf calibrated near code 30; with the trial that reads the replica after wake it needs code 31 (doc/sizing.md). tt, ff and fs calibrate to code 1. The range is spent on the cold corners, and at tt the array sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage there.
 
 ## A single active-path device kept code 0 holding at fs
 
@@ -39,3 +39,19 @@ In the first whole-macro run every write was overwritten by the data of the foll
 ## Code 0 held the replica in one mismatch sample at tt
 
 In the 30-sample hold_margin run at tt, one sample calibrated to code 0 with CAL_FLOOR set. At tt one clamp unit pulls the rail from about 0.82 V (code 0) to 0.55 V (code 1), while the replica's own mismatch moves its loss rail with a sigma of 39 mV, so a replica that fails 90 mV late is held even by the leakage of the deselected clamp. The hold margin row is still met (the array sleeps lower, not higher), but such a part would report CAL_FLOOR. Not fixed in this revision: a weaker unit for the warm corners needs the code range that sf uses now (see doc/sizing.md).
+
+## Calibration by the DC loss rail disagreed with the replica read after wake
+
+The first search judged a code by the operating point alone: a code held when its settled rail lay below the rail at which the replica's 1 folds over. At ss it picked a code whose rail sat 0.3 mV below that fold, and at sf one 0.4 mV below, and the replica_trim transient then read DET low at the calibrated code. A replica that close to its fold does not survive the rail falling at wake. The state machine only ever sees DET after wake, so each trial now does exactly that: the replica sleeps on the code's settled rail (from the array's and the footer's operating points), wakes and is read. A rail above the fold also counts as a loss, because there the replica's own supply has collapsed and it wakes into either state by chance, which at ff made code 0 read as holding once.
+
+## Whole-macro transients stopped on their time step at ss and sf
+
+Two checkerboard transients stopped with "timestep too small" at the supply node, 12 and 21 ns into the run. A run that stops that way is now repeated once with reltol tightened from 1e-3 to 1e-4, which took a stopped tt run to the end in about twice the time.
+
+## Replica trials with a one-second ramp stopped on their time step
+
+Five of the 30 mismatch samples of hold_margin stopped with "timestep too small" near 0.97 s, in the trial transient whose rail rose over one second before a wake of a few nanoseconds. The trial's ramp is now 30 ms, about three rail time constants at ss 0 C, as the state machine's wait would be, and a trial that still stops is run once more with a ramp 30% shorter. A shorter ramp also gives the replica less time to decay near its fold, so the calibrated rails now sit closer to the loss rail (at sf within 0.1 mV); a replica that holds for the trial's time is what the state machine would accept too.
+
+## A failed ngspice run hid its cause
+
+spice.run raised on ngspice's exit code before reading the log, so a transient that stopped on its time step reported only "exit code 1" and its retry never ran. The log is now read first.

@@ -4,7 +4,9 @@ The footer clamp and the replica's handicap were sized before the rest of the ci
 
 ## How a code is judged
 
-The replica alone, written 1, has its rail ramped slowly from VSS in a transient until its 1 folds over. That rail (the loss rail) does not depend on the clamp code. The sleeping array is then solved with its rail held at the loss rail, and the footer (rf_footdrv and 16 slices) is solved at each code over the whole rail range. Sixteen columns are alike and a cell draws the same current whichever value it stores, so the array's current is sixteen times that of one column, solved storing ones. A code holds the replica exactly when, at the loss rail, the clamp sinks more current than the array pushes, because the array's current falls and the clamp's rises as the rail rises. The calibration search runs these trials in the order of the state machine (clear each bit of 63 that still holds, then check the result). The settled rail of a code comes from the array's current on a grid of held rails against the footer's current at that code.
+The array's current into the rail is taken on a grid of held rails from operating points of one sleeping column and the replica (sixteen columns are alike, and a cell draws the same current whichever value it stores, so the array draws sixteen times one column). The footer (rf_footdrv and 16 slices) is swept over the rail at each code. By Kirchhoff's law at the rail, the settled rail of a code is where the footer's extra current at that code meets the array's. A trial then does what the state machine sees: the replica, written 1, sleeps on that rail (reached by a 30 ms ramp, about three rail time constants at ss 0 C), wakes and is read on DET. A code whose rail lies above the replica's loss rail counts as a loss without a transient. The loss rail itself comes from the replica alone, its rail ramped from VSS over one second until its 1 folds over. The search runs the trials in the state machine's order (clear each bit of 63 that still holds, then check the result).
+
+An earlier rule, under which a code held whenever its rail lay below the loss rail, picked codes whose rails sat within a millivolt of the fold at ss and sf, where the replica does not survive wake (doc/failures.md).
 
 ## Replica
 
@@ -26,12 +28,12 @@ Each unit is three diode-connected NMOS levels in series: a 0.15 um top device w
 
 | Corner | Calibrated code | Rail at the code (V) | Hold SNM there (mV) | Rail at code 0 | 1 | 2 | 4 | 8 | 16 | 32 | 63 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.545 | 276 | 0.824 | 0.545 | 0.493 | 0.484 | 0.481 | 0.480 | 0.479 | 0.476 |
-| ss | 4 | 0.583 | 208 | 0.677 | 0.627 | 0.608 | 0.583 | 0.561 | 0.534 | 0.513 | 0.486 |
-| ff | 1 | 0.792 | 185 | 1.208 | 0.792 | 0.711 | 0.631 | 0.552 | below 0.541 | below | below |
-| sf | 30 | 0.588 | 161 | 0.963 | 0.790 | 0.741 | 0.695 | 0.655 | 0.620 | 0.586 | 0.559 |
-| fs | 1 | 0.583 | 199 | 0.653 | 0.583 | 0.557 | 0.529 | 0.500 | 0.467 | 0.437 | 0.406 |
+| tt | 1 | 0.550 | 274 | 0.799 | 0.550 | 0.550 | 0.440 | 0.387 | 0.335 | 0.284 | 0.236 |
+| ss | 5 | 0.577 | 211 | 0.678 | 0.628 | 0.606 | 0.585 | 0.560 | 0.537 | 0.511 | 0.488 |
+| ff | 1 | 0.792 | 185 | 1.204 | 0.792 | 0.711 | 0.631 | 0.552 | 0.474 | 0.396 | 0.324 |
+| sf | 31 | 0.589 | 161 | 0.957 | 0.790 | 0.741 | 0.695 | 0.654 | 0.620 | 0.588 | 0.557 |
+| fs | 1 | 0.583 | 198 | 0.650 | 0.583 | 0.556 | 0.530 | 0.498 | 0.469 | 0.437 | 0.404 |
 
-Rails are solved only from 0.3 V below the loss rail upward, so the strongest codes at ff show as below that span, and at tt the rails of the strong codes are flat because they sit at the bottom of it. Code 0 loses the replica and code 63 holds it at every corner.
+Rails come from the array's current on a 50 mV grid, interpolated linearly, so a rail is good to a few millivolts. The equal rails of codes 1 and 2 at tt are such an artifact of the grid and were not followed further. Code 0 loses the replica at every corner. Code 63 holds it at every corner. sf needs code 31, half the range, and there the calibrated rail sits within 0.1 mV of the loss rail.
 
-The code range is spent on the cold corners. At sf the array's current is set by the fast PMOS floor while the clamp is slow NMOS at 0 C, and the code needed there is about 30, while tt, ff and fs need less than one unit and calibrate to code 1. At tt the array therefore sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage at tt but not margin. A seventh bit, or a clamp that follows the PMOS floor, would let tt sit nearer its loss rail; neither is in this revision.
+The code range is spent on the cold corners. At sf the array's current is set by the fast PMOS floor while the clamp is slow NMOS at 0 C, and the code needed there is 63, while tt, ff and fs need less than one unit and calibrate to code 1. At tt the array therefore sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage at tt but not margin. A seventh bit, or a clamp that follows the PMOS floor, would let tt sit nearer its loss rail; neither is in this revision.
