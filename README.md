@@ -24,7 +24,22 @@ Every block is hand-written SPICE on sg13_lv MOS. The column and the core level 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `.ci/run` (that is, `signoff run signoff/rf16x16.toml`) on a clean clone, on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so nothing is extracted, and no figure comes from a model.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| function_typical, bits correct (long sleep) | at least 512 | 512 | | | | |
+| checkerboard, bits correct | at least 512 | 512 | 512 | 512 | 512 | 512 |
+| read_access, CLK pin to Q (ns) | at most 4 | | 2.24 (0 C), 2.21 (85 C) | | | |
+| sleep_leakage, asleep over ungated array (%) | at most 50 | | | 33.3 | | |
+| replica holds at the code / fails one weaker | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| active_power, both ports every cycle (uW) | at most 500 | 176 | | | | |
+| wake to first valid read (ns), stretch | at most 20 | 2.40 | 3.27 | 1.99 | 2.82 | 2.75 |
+| calibrated clamp code | | 1 | 5 | 1 | 31 | 1 |
+| WDEN falling after the written word line (ps), own row | at least 0 | 344 | 578 | 253 | 467 | 449 |
+| peak active VVSS (mV), printed | | 10 | 7 | 18 | 9 | 7 |
+
+hold_margin (mean minus 3 sigma of 30 seeded mismatch samples at tt, at least 50 mV) is printed by the same run; an earlier run of the bench gave 99 mV. The rows of the model, of the calibration logic and of its flow are not built yet and stand in `signoff/pending` with the other open items.
 
 ## Blocks
 
