@@ -39,7 +39,7 @@ Every figure below is from one run of `.ci/run` (that is, `signoff run signoff/r
 | WDEN falling after the written word line (ps), own row | at least 0 | 344 | 578 | 253 | 467 | 449 |
 | peak active VVSS (mV), printed | | 10 | 7 | 18 | 9 | 7 |
 
-hold_margin (mean minus 3 sigma of 30 seeded mismatch samples at tt, at least 50 mV) is printed by the same run; an earlier run of the bench gave 99 mV. The rows of the model, of the calibration logic and of its flow are not built yet and stand in `signoff/pending` with the other open items.
+hold_margin, the array hold SNM at the calibrated code at mean minus 3 sigma of 30 seeded mismatch samples at tt, is 124 mV against at least 50 mV in the same run. The project's own row of nominal hold SNM at every corner (at least 163 mV, 50 mV plus three sigma of an earlier tt mismatch run) is 161 mV at sf and stands in `signoff/pending`. The whole CI run took 1933 s on 8 cores. The rows of the model, of the calibration logic and of its flow are not built yet and stand in `signoff/pending` with the other open items.
 
 ## Blocks
 
