@@ -23,9 +23,9 @@ XP4 Q STORE_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; 1.5 times the NMOS, edges 
 + RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R VDD VSS
 
 * CLOCK
-XN_CLKB CLKB CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; 27 latches, CLKI stage and PRE_N gate, about 40 fF
+XN_CLKB CLKB CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; CLKI stage, sleep latch and PRE_N gate; sized when it also clocked 26 more latches
 XP_CLKB CLKB CLK VDD VDD sg13_lv_pmos w=2.4u l=0.13u  ; twice the NMOS for a balanced edge
-XN_CLKI CLKI CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; 27 latches, three enable gates, about 30 fF
+XN_CLKI CLKI CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; sleep latch, two latch-clock NORs, three enable gates; sized for 27 latches
 XP_CLKI CLKI CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; twice the NMOS, its rise starts every access
 C_CLKB CLKB VSS 15f  ; wire estimate, along the latch row
 C_CLKI CLKI VSS 15f  ; wire estimate, along the latch row

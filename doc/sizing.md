@@ -34,6 +34,6 @@ Each unit is three diode-connected NMOS levels in series: a 0.15 um top device w
 | sf | 31 | 0.589 | 161 | 0.957 | 0.790 | 0.741 | 0.695 | 0.654 | 0.620 | 0.588 | 0.557 |
 | fs | 1 | 0.583 | 198 | 0.650 | 0.583 | 0.556 | 0.530 | 0.498 | 0.469 | 0.437 | 0.404 |
 
-Rails come from the array's current on a 50 mV grid, interpolated linearly, so a rail is good to a few millivolts. The equal rails of codes 1 and 2 at tt are such an artifact of the grid and were not followed further. Code 0 loses the replica at every corner. Code 63 holds it at every corner. sf needs code 31, half the range, and there the calibrated rail sits within 0.1 mV of the loss rail.
+Rails come from the array's current on a 50 mV grid, interpolated linearly, so a rail is good to a few millivolts. The equal rails of codes 1 and 2 at tt are such an artifact of the grid and were not followed further. Code 0 loses the replica at every corner, and the rail at code 63 lies at least 30 mV below the loss rail at every corner. sf needs code 31, half the range, and there the calibrated rail sits within 0.1 mV of the loss rail.
 
-The code range is spent on the cold corners. At sf the array's current is set by the fast PMOS floor while the clamp is slow NMOS at 0 C, and the code needed there is 63, while tt, ff and fs need less than one unit and calibrate to code 1. At tt the array therefore sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage at tt but not margin. A seventh bit, or a clamp that follows the PMOS floor, would let tt sit nearer its loss rail; neither is in this revision.
+The code range is spent on the cold corners. At sf the array's current is set by the fast PMOS floor while the clamp is slow NMOS at 0 C, and the code needed there is 31, while tt, ff and fs need less than one unit and calibrate to code 1. At tt the array therefore sleeps about 0.19 V below the replica's loss rail, which costs sleep leakage at tt but not margin. A seventh bit, or a clamp that follows the PMOS floor, would let tt sit nearer its loss rail; neither is in this revision.
