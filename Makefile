@@ -1,27 +1,49 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/rf16x16.toml
+COLUMN := signoff/column.toml
 CORNER ?= tt
-BENCHES := macro_typical checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake
+BENCHES := checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake
 
-.PHONY: test unit signoff pending sizing blocks netlists $(BENCHES) main
+.PHONY: test unit signoff pending sizing crossings blocks netlists layout plots $(BENCHES) main
 
 # main job: the whole-macro checkerboard with a long sleep at tt
-main: macro_typical
+main: layout
+	signoff sim $(CONFIG) checkerboard --corner tt
 
 test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails, so that every open item is printed.
+signoff: layout
+	signoff run $(COLUMN); column=$$?; signoff run $(CONFIG); macro=$$?; exit $$((column | macro))
+
+layout:
+	$(KLAYOUT) -r layout/rf_column.py
+
+plots: layout
+	$(KLAYOUT) -r layout/plot_column.py
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# shortest bench of each block at the crossings of the supply and temperature ranges (doc/crossings.md)
+CROSSINGS := ss:vdd=1.32 ff:vdd=1.08 ss:temp=85 ff:temp=0
+crossings: layout
+	mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	  for bench in replica_trim read_access; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --at $$at > build/crossings/$$bench.$$corner.$$at.log 2>&1; \
+	  done; \
+	  signoff sim $(COLUMN) column_read --corner $$corner --at $$at > build/crossings/column_read.$$corner.$$at.log 2>&1; \
+	done; grep -h "^column_read\|^replica_trim\|^read_access" build/crossings/*.log
 
 sizing:
 	for corner in tt ss ff sf fs; do $(PYTHON) tools/sizing.py $$corner; done

@@ -12,14 +12,14 @@ def main():
     level = bench.vdd()
     if not found["held"]:
         print("no clamp code holds the replica, so the array is not slept")
+        bench.print_figures(figures)
         return
     low, high = holdsnm.hold_snm(found["rail"], "snm")
     figures["snm_mv"] = min(low, high) * 1e3
     figures["array_supply_mv"] = (level - found["rail"]) * 1e3
     figures["replica_supply_mv"] = (level - found["loss_rail"]) * 1e3
     figures["replica_offset_mv"] = figures["array_supply_mv"] - figures["replica_supply_mv"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from rfmeas import calibrate, macro, pattern  # noqa: E402
+from rfmeas import bench, calibrate, macro, pattern  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--sleep-cycles", type=int, default=3)
+    parser.add_argument("--sleep-cycles", type=int, default=30)
     args = parser.parse_args()
     found = calibrate.search(pattern.checkerboard())
     figures = calibrate.report(found)
@@ -20,8 +20,7 @@ def main():
     else:
         result, _, _ = macro.checkerboard_run(found["code"], found["rail"], args.sleep_cycles)
         figures |= result
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from rfmeas import macro  # noqa: E402
+from rfmeas import bench, macro  # noqa: E402
 
-for name, value in macro.read_access().items():
-    print(f"{name} = {value:.6g}")
+bench.print_figures(macro.read_access())

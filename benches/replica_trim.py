@@ -28,8 +28,7 @@ def main():
             else:
                 det_weaker = bench.replica_after_sleep(weaker, "one_weaker")
                 figures["fails_one_weaker"] = int(waveform.logic_value(det_weaker, level) == 0)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":

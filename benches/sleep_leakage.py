@@ -14,8 +14,7 @@ def main():
     figures["sleep_current_na"] = asleep * 1e9
     figures["ungated_current_na"] = ungated * 1e9
     figures["leak_ratio_pct"] = leakage.leak_ratio_pct(asleep, ungated)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":

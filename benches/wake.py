@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from rfmeas import calibrate, macro, pattern  # noqa: E402
+from rfmeas import bench, calibrate, macro, pattern  # noqa: E402
 
 
 def main():
@@ -13,8 +13,7 @@ def main():
         figures |= macro.wake(found["code"], found["rail"])
     else:
         print("no clamp code holds the replica, so the array is not slept")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":

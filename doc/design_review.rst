@@ -101,3 +101,61 @@ Second review
      - The read access bench left out rf_ctrl
      - Fixed: read_access simulates the whole rf_core from the CLK pin to Q
      - Row ``read_access``
+
+Review of the first landing and of the revised plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CI cannot finish on a two-core machine (2445 s on 8 loaded cores)
+     - high
+     - macro_typical folded into the checkerboard bench; calibration from one DC sweep of the sleeping column and shorter trial steps; whole-macro transients at reltol=5e-4 without time-step stops
+     - CPU time printed by ``.ci/run``, ``cpu_s`` printed by every bench, doc/cpu.md; the budget stands in ``signoff/pending`` while it is missed
+   * - R2
+     - The clamp calibrates to code 1 at tt, ff and fs
+     - high
+     - Clamp refitted (doc/sizing.md)
+     - Project rows on the code window, the rail's distance from the loss rail and every mismatch sample, at every corner
+   * - R3
+     - Whole-macro transients stop on their time step at ss and sf
+     - medium
+     - Cause traced to a Newton failure at the supply feed node on large simultaneous events; decoupling did not cure it. Gear at reltol=5e-4
+     - ``transient_retries`` printed by checkerboard at every corner; doc/failures.md
+   * - R4
+     - Replica trials sleep it on a bench source
+     - medium
+     - The whole sleeping core is solved at the calibrated code and one weaker and compared with the composed rail
+     - ``tools/core_op.py`` at five corners, recorded in doc/sizing.md
+   * - P1
+     - The clamp's slope differs 3.3 to 1 across corners
+     - high
+     - Range sized at the shallowest slope and step at the steepest
+     - As R2
+   * - P2
+     - Benches that take SLEEP from rf_cal could not start asleep
+     - high
+     - *not built*: rf_cal starts asleep under the override at reset
+     - Rows ``sleep_rail_held`` and ``sleep_rail_held_wake`` already fail a sleeping bench whose rail moves more than 20 mV
+   * - P3
+     - The CPU budget had no margin over the whole-macro runs
+     - medium
+     - function_typical taken from the checkerboard bench at tt, which runs once
+     - As R1
+   * - P4
+     - A floating-rail transient cannot check the composed rail
+     - medium
+     - Whole-core rail solved by a long settling run from the composed rail, decisive trials rerun from it
+     - As R4
+   * - P5
+     - A range bit inside CODE can break the search
+     - medium
+     - See doc/sizing.md for the code's order
+     - Calibrated codes and the code window rows at every corner

@@ -1,19 +1,42 @@
 """Deck parts shared by the command benches: corner, netlist, supplies and the sleeping-array sweep."""
 import os
+import re
+import resource
 from pathlib import Path
 
 import numpy as np
 
-from rfmeas import rail, spice
+from rfmeas import rail, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ["rf_bitcell", "rf_column", "rf_replica", "rf_footdrv", "rf_predec", "rf_rowdec", "rf_ctrl", "rf_dout"]
-CLAMP_GX = ["G3"] * 8 + ["G2"] * 4 + ["G1"] * 2 + ["G0"] + ["VSS"]
+BLOCKS = ["rf_bitcell", "rf_footslice", "rf_column", "rf_replica", "rf_footdrv", "rf_predec", "rf_rowdec", "rf_ctrl", "rf_dout"]
+CLAMP_GX = list(zip(["G7"] * 16, ["G6"] * 8 + ["G5"] * 4 + ["G4"] * 2 + ["VSS"] * 2,
+                    ["G3"] * 8 + ["G2"] * 4 + ["G1"] * 2 + ["G0"] + ["VSS"]))  # pins GA, GB, GC of each slice
 PERIOD = 10e-9
 
 
 def folder():
     return Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/dev/bench" / os.environ.get("RF_CORNER", "tt"))
+
+
+def print_figures(figures):
+    """Each figure as 'name = value', then the CPU time of the bench and every simulation it ran."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+
+
+def column_extracted():
+    """True when the netlist holds the drawn column's extraction, which is flat: x1/n becomes x1_n."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    return bool(given) and re.search(r"\bxcell0_q\b", Path(given).read_text()) is not None
+
+
+def cell_node(column, row, side, prefix=""):
+    """Name of a stored node (q or qb) of one array cell, in the schematic or the extracted column."""
+    joint = "_" if column_extracted() else "."
+    return f"{prefix}xcol{column}.xcell{row}{joint}{side}"
 
 
 def vdd():
@@ -75,7 +98,7 @@ def cell_states(words, level, rail_volts, prefix="", tag="state"):
     for row, word in enumerate(words):
         for column in range(16):
             bit = word >> column & 1
-            high, low = f"v({prefix}xcol{column}.xcell{row}.q)", f"v({prefix}xcol{column}.xcell{row}.qb)"
+            high, low = f"v({cell_node(column, row, 'q', prefix)})", f"v({cell_node(column, row, 'qb', prefix)})"
             if not bit:
                 high, low = low, high
             nodes += [f"{high}={level}", f"{low}={rail_volts:.4f}"]
@@ -85,8 +108,10 @@ def cell_states(words, level, rail_volts, prefix="", tag="state"):
 
 def footer_lines(code, level):
     lines = [f"Vslp SLP 0 {level}"]
-    lines += [f"Vcode{bit} CODE{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(6)]
-    lines.append("XFOOT FON G0 G1 G2 G3 G4 G5 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SLP VVSS VDD VSS rf_footdrv")
+    lines += [f"Vcode{bit} CODE{bit} 0 {level if code >> bit & 1 else 0}" for bit in range(trim.BITS)]
+    selects = " ".join(f"G{bit}" for bit in range(trim.BITS))
+    codes = " ".join(f"CODE{bit}" for bit in range(trim.BITS))
+    lines.append(f"XFOOT FON {selects} {codes} SLP VVSS VDD VSS rf_footdrv")
     return lines
 
 
@@ -95,7 +120,7 @@ def footer_current(code, name):
     level = vdd()
     where = folder() / name
     lines = [f"Vdd VDD 0 {level}", "Vss VSS 0 0", "Vforce VVSS 0 0"] + footer_lines(code, level)
-    lines += [f"XSLICE{column} VVSS FON G5 G4 {CLAMP_GX[column]} VSS rf_footslice" for column in range(16)]
+    lines += [f"XSLICE{column} VVSS FON {' '.join(CLAMP_GX[column])} VSS rf_footslice" for column in range(16)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc vforce 0 {level:.3f} 0.005", "let sunk = -i(vforce)", "wrdata sweep.txt sunk", ".endc"]
     spice.run(deck(f"rf16x16 footer at code {code}", lines), where, "sweep")
@@ -121,7 +146,7 @@ def sleeping_column(forced, name, column=0):
              "XREP DET VSS VDD VSS VVSS_REPLICA VDDA_REPLICA VDD VSS rf_replica"]
     nodes = []
     for row in range(16):
-        nodes += [f"v(xcol{column}.xcell{row}.q)={level}", f"v(xcol{column}.xcell{row}.qb)={forced:.4f}"]
+        nodes += [f"v({cell_node(column, row, 'q')})={level}", f"v({cell_node(column, row, 'qb')})={forced:.4f}"]
     nodes += [f"v(xrep.q)={level - 0.3:.3f}", f"v(xrep.qb)={forced:.4f}",
               f"v(xrep.xdum0.q)={level}", f"v(xrep.xdum0.qb)={forced:.4f}",
               f"v(xrep.xdum1.qb)={level}", f"v(xrep.xdum1.q)={forced:.4f}"]
@@ -129,7 +154,7 @@ def sleeping_column(forced, name, column=0):
     lines += [".option itl1=1000", ".control", "set num_threads=1", "op",
               "let column_push = -i(vcolumn)", "let replica_push = -i(vreplica)",
               "let column_supply = -i(vdda_column)", "let replica_supply = -i(vdda_replica)", "let high_rows = 0"]
-    lines += [f"let high_rows = high_rows + (v(xcol{column}.xcell{row}.q) gt v(xcol{column}.xcell{row}.qb))" for row in range(16)]
+    lines += [f"let high_rows = high_rows + (v({cell_node(column, row, 'q')}) gt v({cell_node(column, row, 'qb')}))" for row in range(16)]
     lines += ["print column_push replica_push column_supply replica_supply high_rows", ".endc"]
     values, _ = spice.run(deck("rf16x16 one sleeping column and the replica, clamp off", lines), folder() / name, "op")
     names = ("column_push", "replica_push", "column_supply", "replica_supply", "high_rows")
@@ -139,10 +164,47 @@ def sleeping_column(forced, name, column=0):
     return 16 * column_push + replica_push, 16 * column_supply + replica_supply
 
 
-def cells_current(forced, name):
-    """Current that the sleeping array and replica push into a rail held at forced, every clamp unit deselected."""
-    return sleeping_column(forced, name)[0]
+def cells_sweep(grid, name, column=0, settle=10e-3, ramp=1.0):
+    """The array's and replica's push into the rail over a grid of held rails, from one slow ramp.
 
+    The column starts storing ones and the replica as it settles asleep, both on the grid's lowest rail, which
+    is held for 10 ms and then ramped to the highest over one second, as the real rail rises at sleep. The
+    cells follow their held state, and at 1 V/s the displacement current of the nodes that follow the rail is
+    some femtoamperes. Operating points, with nodesets on the stored nodes or on every replica node, landed
+    on states that draw 0.2 to 11 uA (the replica at tt 0.4 V, the column at ss 0.15 V), and a DC sweep
+    carries such a state along. Returns the push and the count of rows still storing ones, on the grid.
+    """
+    level = vdd()
+    low, high = grid[0], grid[-1]
+    if len(grid) < 2 or np.any(np.diff(grid) <= 0):
+        raise ValueError("the rail grid must rise")
+    grounded = " ".join(["VSS"] * 32)
+    lines = [f"Vdd VDD 0 {level}", f"Vdda_column VDDA_COLUMN 0 {level}", f"Vdda_replica VDDA_REPLICA 0 {level}",
+             "Vss VSS 0 0", f"Vslp SLP 0 {level}", "Vfon FON 0 0",
+             f"Vforce VVSS 0 PWL(0 {low:.4f} {settle:.6g} {low:.4f} {settle + ramp:.6g} {high:.4f})",
+             "Vcolumn VVSS VVSS_COLUMN 0", "Vreplica VVSS VVSS_REPLICA 0",
+             f"XCOL{column} SO {grounded} VSS VSS VDD SLP FON VSS VSS VSS VVSS_COLUMN VDDA_COLUMN VDD VSS rf_column",
+             "XREP DET VSS VDD VSS VVSS_REPLICA VDDA_REPLICA VDD VSS rf_replica"]
+    nodes = []
+    for row in range(16):
+        nodes += [f"v({cell_node(column, row, 'q')})={level}", f"v({cell_node(column, row, 'qb')})={low:.4f}"]
+    nodes += [f"v(xrep.{node})={volts:.4f}" for node, volts in replica_state(low, f"{name}_replica").items()]
+    lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {ramp / 2000:.6g} {settle + ramp:.6g} 0 {ramp / 500:.6g}",
+              "let push = 16 * -i(vcolumn) - i(vreplica)", "let high_rows = 0 * push"]
+    lines += [f"let high_rows = high_rows + (v({cell_node(column, row, 'q')}) gt v({cell_node(column, row, 'qb')}))"
+              for row in range(16)]
+    lines += ["wrdata ramp.txt v(vvss) push high_rows", ".endc"]
+    where = folder() / name
+    spice.run(deck("rf16x16 one sleeping column and the replica on a rising rail, clamp off", lines), where, "ramp")
+    data = np.loadtxt(where / "ramp.txt", skiprows=1, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or data[-1, 0] < settle + ramp * 0.999:
+        raise spice.SimulationError(f"the rail ramp in {where} did not run to its end")
+    rising = data[data[:, 0] >= settle]
+    rails, push, rows = rising[:, 1], rising[:, 2], rising[:, 3]
+    keep = np.concatenate([[True], np.diff(rails) > 0])
+    return np.interp(grid, rails[keep], push[keep]), np.round(np.interp(grid, rails[keep], rows[keep]))
 
 def replica_loss_rail(name="replica", ramp=1.0):
     """Rail at which the replica, written 1 and asleep, loses its 1. It does not depend on the clamp code.

@@ -4,20 +4,20 @@ import numpy as np
 from rfmeas import bench, trim, waveform
 
 
-def search(words, low=0.15, step=0.05):
+def search(words, low=0.15, step=0.01):
     """Lowest clamp code that holds the replica over the sleeping array storing words, and its settled rail.
 
     Each trial is what the state machine sees: the replica, written 1, sleeps on the rail that the array and
     the footer settle to at the trial code, wakes, and DET is read. The settled rail comes from Kirchhoff's
     law at the rail, between the array's current on a grid of held rails (sixteen times one column, from
-    operating points) and the footer's current at the trial code (a DC sweep of rf_footdrv and 16 slices).
+    one DC sweep) and the footer's current at the trial code (a DC sweep of rf_footdrv and 16 slices).
     A code whose rail does not settle below the top of the grid loses the replica, and so does one whose rail
     lies above the replica's loss rail: there the replica's own supply has collapsed, and whichever state it
     wakes into is chance.
     """
     top = bench.vdd() - 0.05
     grid = np.round(np.arange(low, top + step / 2, step), 4)
-    curve = np.array([bench.cells_current(rail, f"cells_{rail:.3f}") for rail in grid])
+    curve, _ = bench.cells_sweep(grid, "cells")
     loss = bench.replica_loss_rail()
     found = {"cells": (grid, curve), "foot": {0: bench.footer_current(0, "footer_code0")}, "rails": {}, "loss_rail": loss}
 
@@ -53,4 +53,5 @@ def report(found):
                "replica_loss_rail_v": found["loss_rail"]}
     if found["rail"] is not None:
         figures["cal_rail_v"] = found["rail"]
+        figures["loss_margin_mv"] = (found["loss_rail"] - found["rail"]) * 1e3
     return figures

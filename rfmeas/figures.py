@@ -59,3 +59,17 @@ def wake_time(time, sleep, outputs, start, stop, vdd):
         if found:
             last.append(found[-1][0] - released)
     return max(last) if last else math.nan, released
+
+
+def rail_drift(time, rail, settled, stop):
+    """Largest distance of the sleep rail from its settled value over [time[0], stop], in volts, with its sign."""
+    time, rail = np.asarray(time, float), np.asarray(rail, float)
+    if time.ndim != 1 or time.shape != rail.shape or len(time) < 2:
+        raise ValueError("the rail record needs one value per time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(rail)) and math.isfinite(settled)):
+        raise ValueError("the rail record holds a value that is not finite")
+    if np.any(np.diff(time) < 0) or not time[0] < stop <= time[-1]:
+        raise ValueError("the sleep window lies outside the record")
+    inside = time <= stop
+    offset = rail[inside] - settled
+    return float(offset[np.argmax(np.abs(offset))])

@@ -1,14 +1,15 @@
 """Whole-macro transients: write and read a pattern, sleep at a clamp code from the settled rail, wake, read."""
 import concurrent.futures
 
-from rfmeas import bench, figures, pattern, spice, stimulus, waveform
+from rfmeas import bench, figures, pattern, spice, stimulus, trim, waveform
 
 WORDS, BITS = 16, 16
 FIRST_RISE = 5e-9
 SAMPLE_AFTER = 9e-9
 INPUTS = (["CLK", "WE", "RE", "SLEEP", "REP_WE", "REP_D", "DET_EN"] + [f"WA{bit}" for bit in range(4)]
-          + [f"RA{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)] + [f"CODE{bit}" for bit in range(6)])
+          + [f"RA{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)] + [f"CODE{bit}" for bit in range(trim.BITS)])
 OUTPUTS = [f"Q{bit}" for bit in range(BITS)]
+RETRIED = []  # titles of the transients that were run a second time
 
 
 def rise(cycle):
@@ -18,7 +19,7 @@ def rise(cycle):
 def core_lines():
     """rf_core with every input from a kit buffer, each Q on a flop's D pin and 10 fF, DET on a flop."""
     ports = " ".join(OUTPUTS + ["DET", "CLK", "WE"] + [f"WA{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
-                     + ["RE"] + [f"RA{bit}" for bit in range(4)] + ["SLEEP"] + [f"CODE{bit}" for bit in range(6)]
+                     + ["RE"] + [f"RA{bit}" for bit in range(4)] + ["SLEEP"] + [f"CODE{bit}" for bit in range(trim.BITS)]
                      + ["REP_WE", "REP_D", "DET_EN", "VVSS", "VDD", "VDD", "VSS"])
     lines = [f".include {bench.ROOT}/spice/rf_core.sp", f"XCORE {ports} rf_core"]
     for name in OUTPUTS + ["DET"]:
@@ -43,7 +44,9 @@ def transient(pins, stop, saved, extra=(), uic=False, careful=False):
     operating point, which for 4,000 devices asleep would take ngspice's gmin stepping many minutes."""
     level = bench.vdd()
     lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + core_lines() + list(extra)
-    lines += [".option method=gear" + (" reltol=1e-4" if careful else ""), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # Gear at reltol=5e-4: at 1e-3 the ss and sf runs stopped on their time step at the supply node. KLU
+    # followed the same time points as the default solver here in three quarters of the time.
+    lines += [".option method=gear klu reltol=" + ("1e-4" if careful else "5e-4"), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(map(vector, saved)), f"tran 100p {stop:.4g} 0 1n{' uic' if uic else ''}",
               "wrdata wave.txt " + " ".join(map(vector, saved)), ".endc"]
     return lines
@@ -52,7 +55,7 @@ def transient(pins, stop, saved, extra=(), uic=False, careful=False):
 def write_then_read(words, code):
     """Cycle k writes word k and reads word k-1, so the two ports work in the same cycle on different rows."""
     pins = stimulus.Pins(INPUTS)
-    pins.set_bus("CODE", 6, 0, code)
+    pins.set_bus("CODE", trim.BITS, 0, code)
     pins.set("REP_D", 0, 1)  # write the replica, as calibration leaves it
     pins.set("REP_WE", 1e-9, 1)
     pins.set("REP_WE", 3e-9, 0)
@@ -76,7 +79,7 @@ def write_then_read(words, code):
 def sleep_then_read(code, sleep_cycles):
     """Asleep at time 0 on the settled rail, SLEEP falls while CLK is low, then every word is read."""
     pins = stimulus.Pins(INPUTS)
-    pins.set_bus("CODE", 6, 0, code)
+    pins.set_bus("CODE", trim.BITS, 0, code)
     pins.set("SLEEP", 0, 1)
     pins.set("REP_D", 0, 1)
     wake = rise(sleep_cycles) - bench.PERIOD / 2
@@ -116,7 +119,7 @@ def run_pattern(name, words, code, rail, sleep_cycles):
     where = bench.folder() / f"{name}_sleep"
     simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved_sleep, extra, uic=True)
     after, time, signals = sampled(where, reads, saved_sleep)
-    slept = (time, signals)
+    slept = (time, signals, figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2))
     tagged = [(name, "before", word, value) for word, value in before] + [(name, "after", word, value) for word, value in after]
     return tagged, active, slept
 
@@ -135,9 +138,11 @@ def checkerboard_run(code, rail, sleep_cycles):
     # The two patterns run side by side, each in its own folders, to halve the bench's wall time.
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = {name: pool.submit(run_pattern, name, words, code, rail, sleep_cycles) for name, words in expected.items()}
+    drifts = []
     for name in expected:
         tagged, active, slept = runs[name].result()
         reads += tagged
+        drifts.append(slept[2])
         time, signals = active
         after_first = time >= rise(0)
         figures[f"wden_after_wwl_ps_{name}"] = wden_after_wwl(time, signals, level) * 1e12
@@ -145,19 +150,22 @@ def checkerboard_run(code, rail, sleep_cycles):
     figures["bits_ok"] = pattern.bits_ok(expected, reads, WORDS, BITS)
     figures["wden_after_wwl_ps"] = min(figures.pop("wden_after_wwl_ps_checkerboard"), figures.pop("wden_after_wwl_ps_inverse"))
     figures["vvss_peak_mv"] = max(figures.pop("vvss_peak_mv_checkerboard"), figures.pop("vvss_peak_mv_inverse"))
+    figures["rail_drift_mv"] = max(drifts, key=abs) * 1e3
+    figures["transient_retries"] = len(RETRIED)
     figures["words_wrong"] = sum(1 for name, _, word, value in reads if value != expected[name][word])
     return figures, reads, expected
 
 
 def simulate(title, where, pins, stop, saved, extra=(), uic=False):
-    """A whole-macro transient. Where ngspice stops with 'timestep too small', it is run once more with a
-    tenfold tighter reltol, which got past every such stop met here at about twice the run time."""
+    """A whole-macro transient. Where ngspice still stops with 'timestep too small', it is run once more at
+    reltol=1e-4, at about twice the run time, and says so in the bench's log."""
     try:
         spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic)), where, "tran")
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"{title}: the first run stopped on its time step, so it runs again with reltol=1e-4")
+        print(f"{title}: the first run stopped on its time step, so it runs again at reltol=1e-4")
+        RETRIED.append(title)
         spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True)), where, "tran")
 
 
@@ -214,7 +222,7 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
     words = pattern.checkerboard(WORDS, BITS)
     level = bench.vdd()
     pins = stimulus.Pins(INPUTS)
-    pins.set_bus("CODE", 6, 0, code)
+    pins.set_bus("CODE", trim.BITS, 0, code)
     pins.set("REP_D", 0, 1)
     pins.set("SLEEP", 0, 1)
     pins.set("RE", 0, 1)
@@ -225,12 +233,14 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
     start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
     extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"]
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
-    saved = ["sleep"] + [f"q{bit}" for bit in range(BITS)]
+    saved = ["sleep", "vvss"] + [f"q{bit}" for bit in range(BITS)]
     time, signals = run("wake", pins, stop, saved, extra, uic=True)
+    drift = figures.rail_drift(time, signals["v(vvss)"], rail, falling)
     outputs = [signals[name] for name in q_names()]
     wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - 1e-9, stop - 0.1e-9, level)
     read = waveform.word_at(time, signals, q_names(), stop - 0.5e-9, level)
-    return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "t_ws_ns": (rise(sleep_cycles) - released) * 1e9}
+    return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "t_ws_ns": (rise(sleep_cycles) - released) * 1e9,
+            "rail_drift_mv": drift * 1e3}
 
 
 def active_power(cycles=20):

@@ -1,11 +1,11 @@
 import numpy as np
 
-BITS = 6
+BITS = 8
 STRONGEST = (1 << BITS) - 1
 
 
-def search(hold):
-    """Lowest holding clamp code by successive approximation from 63, then one check step (held)."""
+def search(hold, bits=BITS):
+    """Lowest holding clamp code by successive approximation from the strongest, then one check step (held)."""
     trials = []
 
     def held(code):
@@ -19,8 +19,9 @@ def search(hold):
         return bool(answer)
 
     # clear each bit that still holds, highest first
-    code = STRONGEST
-    for bit in reversed(range(BITS)):
+    strongest = (1 << bits) - 1
+    code = strongest
+    for bit in reversed(range(bits)):
         trial = code & ~(1 << bit)
         if held(trial):
             code = trial
@@ -30,6 +31,6 @@ def search(hold):
         "code": code,
         "held": check,
         "trials": trials,
-        "err": code == STRONGEST and not check,
+        "err": code == strongest and not check,
         "floor": code == 0 and check,
     }

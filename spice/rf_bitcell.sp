@@ -13,6 +13,6 @@ XPG_B WBLB WWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
 
 * READ PORT
 * The foot is on VSS, so read current never reaches the sleep rail.
-XRD RMID QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack current against 16 leaking cells on RBL
-XRA RBL RWL RMID VSS sg13_lv_nmos w=0.30u l=0.13u
+XRD RMID QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; RBL and sense within 0.6 ns at ss on the drawn column
+XRA RBL RWL RMID VSS sg13_lv_nmos w=0.60u l=0.13u  ; sized with XRD
 .ends rf_bitcell

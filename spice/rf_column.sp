@@ -1,6 +1,6 @@
 * rf16x16 column: 16 cells, read sense, write drivers, footer slice
-* Written by tools/write_column.py, which types the regular cell and wire lines; the devices are hand-written there.
-.subckt rf_column SO WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DL WDEN PRE_N SLP FON G5 G4 GX VVSS VDDA VDD VSS
+* Written by tools/write_column.py, which types the regular cell and clamp lines; the devices are hand-written there.
+.subckt rf_column SO WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DL WDEN PRE_N SLP FON GA GB GC VVSS VDDA VDD VSS
 
 * CELLS
 XCELL0 RBL WBL WBLB WWL0 RWL0 VDDA VVSS VSS rf_bitcell
@@ -23,43 +23,7 @@ XCELL15 RBL WBL WBLB WWL15 RWL15 VDDA VVSS VSS rf_bitcell
 * The cells run from VDDA, which the level above ties to VDD, so that benches can tell the array's
 * supply current from that of the periphery.
 
-* WIRE ESTIMATES
-* Bitlines run 16 cell pitches of 2.4 um on Metal2 (0.2 fF/um), word lines one 3 um cell width each.
-CRBL RBL VSS 8f
-CWBL WBL VSS 8f
-CWBLB WBLB VSS 8f
-CWW0 WWL0 VSS 0.6f
-CRW0 RWL0 VSS 0.6f
-CWW1 WWL1 VSS 0.6f
-CRW1 RWL1 VSS 0.6f
-CWW2 WWL2 VSS 0.6f
-CRW2 RWL2 VSS 0.6f
-CWW3 WWL3 VSS 0.6f
-CRW3 RWL3 VSS 0.6f
-CWW4 WWL4 VSS 0.6f
-CRW4 RWL4 VSS 0.6f
-CWW5 WWL5 VSS 0.6f
-CRW5 RWL5 VSS 0.6f
-CWW6 WWL6 VSS 0.6f
-CRW6 RWL6 VSS 0.6f
-CWW7 WWL7 VSS 0.6f
-CRW7 RWL7 VSS 0.6f
-CWW8 WWL8 VSS 0.6f
-CRW8 RWL8 VSS 0.6f
-CWW9 WWL9 VSS 0.6f
-CRW9 RWL9 VSS 0.6f
-CWW10 WWL10 VSS 0.6f
-CRW10 RWL10 VSS 0.6f
-CWW11 WWL11 VSS 0.6f
-CRW11 RWL11 VSS 0.6f
-CWW12 WWL12 VSS 0.6f
-CRW12 RWL12 VSS 0.6f
-CWW13 WWL13 VSS 0.6f
-CRW13 RWL13 VSS 0.6f
-CWW14 WWL14 VSS 0.6f
-CRW14 RWL14 VSS 0.6f
-CWW15 WWL15 VSS 0.6f
-CRW15 RWL15 VSS 0.6f
+* The wire loads come from the drawn column's extraction, so the schematic carries none.
 
 * PRECHARGE AND KEEPER
 XPRE RBL PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; restores about 20 fF of RBL in under 0.3 ns at ss
@@ -94,27 +58,5 @@ XWCP WBLB NCI VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWCN WBLB NCI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * FOOTER SLICE
-XFOOT VVSS FON G5 G4 GX VSS rf_footslice
+XFOOT VVSS FON GA GB GC VSS rf_footslice
 .ends rf_column
-
-* The active path is a stacked pair, because a single device off in sleep leaks as much as the weakest
-* codes at fs and would keep code 0 from losing the replica. Clamp units are three diode levels,
-* the top one of minimum width. The top gate is the bit's select line, so a selected unit is diode-connected to
-* VVSS and a deselected one is off. Each slice holds two bit-5 units, one bit-4 unit and one unit of the
-* bit that the level above wires to GX.
-.subckt rf_footslice VVSS FON G5 G4 GX VSS
-XACT1 VVSS FON ACTM VSS sg13_lv_nmos w=1.5u l=0.13u  ; 16 pairs, about 200 ohm for the write current of one word
-XACT2 ACTM FON VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XU1A VVSS G5 U1A VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, sets the unit's current
-XU1B U1A U1A U1B VSS sg13_lv_nmos w=0.6u l=0.13u  ; wider lower levels take less of the rail,
-XU1C U1B U1B VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; so that code 63 still holds at sf 0 C
-XU2A VVSS G5 U2A VSS sg13_lv_nmos w=0.15u l=0.13u
-XU2B U2A U2A U2B VSS sg13_lv_nmos w=0.6u l=0.13u
-XU2C U2B U2B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XU3A VVSS G4 U3A VSS sg13_lv_nmos w=0.15u l=0.13u
-XU3B U3A U3A U3B VSS sg13_lv_nmos w=0.6u l=0.13u
-XU3C U3B U3B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XU4A VVSS GX U4A VSS sg13_lv_nmos w=0.15u l=0.13u
-XU4B U4A U4A U4B VSS sg13_lv_nmos w=0.6u l=0.13u
-XU4C U4B U4B VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-.ends rf_footslice

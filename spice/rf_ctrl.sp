@@ -23,10 +23,10 @@ XP4 Q STORE_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; 1.5 times the NMOS, edges 
 + RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R VDD VSS
 
 * CLOCK
-XN_CLKB CLKB CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; CLKI stage, sleep latch and PRE_N gate; sized when it also clocked 26 more latches
-XP_CLKB CLKB CLK VDD VDD sg13_lv_pmos w=2.4u l=0.13u  ; twice the NMOS for a balanced edge
-XN_CLKI CLKI CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; sleep latch, two latch-clock NORs, three enable gates; sized for 27 latches
-XP_CLKI CLKI CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; twice the NMOS, its rise starts every access
+XN_CLKB CLKB CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; CLKI stage, sleep latch and PRE_N gate, about 8 um of gate and 15 fF, fan-out near 6
+XP_CLKB CLKB CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u  ; twice the NMOS for a balanced edge
+XN_CLKI CLKI CLKB VSS VSS sg13_lv_nmos w=0.8u l=0.13u  ; sleep latch, two latch-clock NORs, three enable gates, about 9 um of gate and 15 fF
+XP_CLKI CLKI CLKB VDD VDD sg13_lv_pmos w=1.6u l=0.13u  ; twice the NMOS, its rise starts every access
 C_CLKB CLKB VSS 15f  ; wire estimate, along the latch row
 C_CLKI CLKI VSS 15f  ; wire estimate, along the latch row
 
@@ -127,17 +127,17 @@ XN_PREA PRE_N HOLD_N PRE_1 VSS sg13_lv_nmos w=2.0u l=0.13u  ; two-high stack, pr
 XN_PREB PRE_1 CLKB VSS VSS sg13_lv_nmos w=2.0u l=0.13u  ; two-high stack, sized with its top device
 
 * OUTPUT ENABLE DELAY
-* Odd stages copy the cell read stack (two 0.3u NMOS in series) into a gate load, so the
-* delay follows RBL discharge over the corners. DOEN opens about 0.6 ns after DWL_R at tt and
-* 0.95 ns at ss, which leaves at least 0.1 ns after a sense output that resolves 0.5 ns after DWL_R at tt.
-XN_DLY1A DLY_1 DWL_R DLY_1S VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
-XN_DLY1B DLY_1S DWL_R VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
+* Odd stages copy the cell read stack (two 0.6u NMOS in series) into a gate load, so the
+* delay follows RBL discharge over the corners. At ss DOEN opens 0.69 ns after DWL_R, 0.38 ns after the
+* sense output of the schematic column and about 0.2 ns after that of the drawn one (0.47 ns from RWL).
+XN_DLY1A DLY_1 DWL_R DLY_1S VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
+XN_DLY1B DLY_1S DWL_R VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
 XP_DLY1 DLY_1 DWL_R VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
 XC_DLY1 VSS DLY_1 VSS VSS sg13_lv_nmos w=0.8u l=0.8u  ; gate load standing in for RBL, sets the stage delay
 XN_DLY2 DLY_2 DLY_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives one stage
 XP_DLY2 DLY_2 DLY_1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
-XN_DLY3A DLY_3 DLY_2 DLY_3S VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
-XN_DLY3B DLY_3S DLY_2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; read stack copy
+XN_DLY3A DLY_3 DLY_2 DLY_3S VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
+XN_DLY3B DLY_3S DLY_2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
 XP_DLY3 DLY_3 DLY_2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
 XC_DLY3 VSS DLY_3 VSS VSS sg13_lv_nmos w=0.8u l=0.8u  ; gate load standing in for RBL, sets the stage delay
 XN_DLY4 DOEN_DELAY DLY_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives one gate pair

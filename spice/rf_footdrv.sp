@@ -1,5 +1,5 @@
 * rf16x16 footer driver: active-path gate and clamp select lines
-.subckt rf_footdrv FON G0 G1 G2 G3 G4 G5 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SLP VVSS VDD VSS
+.subckt rf_footdrv FON G0 G1 G2 G3 G4 G5 G6 G7 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 SLP VVSS VDD VSS
 
 * ACTIVE PATH GATE
 * fon = inv(inv(inv(slp))), drives 16 stacked pairs of 1.5 um footer gates plus wire
@@ -12,21 +12,25 @@ XF3N FON F2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 CFON FON VSS 20f  ; wire estimate, one 50 um line across the columns
 
 * CLAMP SELECT
-* A selected bit's line is tied to VVSS through a transmission gate, so its units are diodes.
-* Both halves are needed because VVSS sits near mid-rail in sleep, where either one alone is weak.
-XS0 G0 CODE0 VVSS VDD VSS rf_footsel
-XS1 G1 CODE1 VVSS VDD VSS rf_footsel
-XS2 G2 CODE2 VVSS VDD VSS rf_footsel
-XS3 G3 CODE3 VVSS VDD VSS rf_footsel
-XS4 G4 CODE4 VVSS VDD VSS rf_footsel
-XS5 G5 CODE5 VVSS VDD VSS rf_footsel
+* A line is high only for a selected bit in sleep, so the clamp groups never load the active path.
+* VVSS stays a pin for the benches' netlists; the clamp needs no level from it.
+XS0 G0 CODE0 SLP VDD VSS rf_footsel
+XS1 G1 CODE1 SLP VDD VSS rf_footsel
+XS2 G2 CODE2 SLP VDD VSS rf_footsel
+XS3 G3 CODE3 SLP VDD VSS rf_footsel
+XS4 G4 CODE4 SLP VDD VSS rf_footsel
+XS5 G5 CODE5 SLP VDD VSS rf_footsel
+XS6 G6 CODE6 SLP VDD VSS rf_footsel
+XS7 G7 CODE7 SLP VDD VSS rf_footsel
 .ends rf_footdrv
 
-.subckt rf_footsel G SEL VVSS VDD VSS
-XIP SELB SEL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XIN SELB SEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XTN G SEL VVSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; the line draws only gate leakage, so minimum serves
-XTP G SELB VVSS VDD sg13_lv_pmos w=0.15u l=0.13u
-XOFF G SELB VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; deselected line held at VSS
+.subckt rf_footsel G SEL SLP VDD VSS
+* g = and(SEL, SLP)
+XNP1 GB SEL VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; the line is DC in sleep, so minimum serves
+XNP2 GB SLP VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNN1 GB SEL GBM VSS sg13_lv_nmos w=0.15u l=0.13u
+XNN2 GBM SLP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XIP G GB VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; 32 switch gates of 0.3 um and the line in a few ns
+XIN G GB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 CG G VSS 10f  ; wire estimate, select line across the columns
 .ends rf_footsel

@@ -10,7 +10,8 @@
 * drops are set by a width ratio of like devices.
 XH1 HM1 HM1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u  ; diode levels, each about 0.15 V at a 10:1 current density
 XH2 VDDR VDDR HM1 VDDA sg13_lv_pmos w=0.15u l=0.13u
-XBLEED VSS VDDR VDDR VDDA sg13_lv_pmos w=1.5u l=0.13u  ; gate on source, off; ten times the diode width
+XBLEED VSS VDDR VDDR VDDA sg13_lv_pmos w=6.0u l=0.13u  ; gate on source, off; 40 times the diode width, so the replica fails below the rail that code 0 leaves at ss and fs
+* The bleed sets the offset: at 1.5 um the array hold SNM at the loss rail was 160 mV at ff and sf, at 2.0 um 169 to 170.
 
 * REPLICA CELL
 * The array cell's own devices and sizes; only the pull-up sources differ.
@@ -20,8 +21,8 @@ XPU_B QB Q HM1 VDDA sg13_lv_pmos w=0.15u l=0.13u
 XPD_B QB Q VVSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPG_Q RWBL RWWL Q VSS sg13_lv_nmos w=0.20u l=0.13u
 XPG_B RWBLB RWWL QB VSS sg13_lv_nmos w=0.20u l=0.13u
-XRD RMID QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XRA VSS VSS RMID VSS sg13_lv_nmos w=0.30u l=0.13u
+XRD RMID QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; the array cell's read stack, so QB carries the same gate load
+XRA VSS VSS RMID VSS sg13_lv_nmos w=0.60u l=0.13u
 
 * DUMMIES
 XDUM0 VSS VDD VDD VSS VSS VDDA VVSS VSS rf_bitcell

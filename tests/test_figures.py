@@ -89,3 +89,26 @@ def test_wake_ignores_an_output_that_held_its_value():
     wake, _ = figures.wake_time(TIME, step(1e-9, False), outputs, 0.5e-9, 9e-9, 1.0)
     assert wake == pytest.approx(3e-9, abs=4e-12)
     assert figures.wake_time(TIME, step(1e-9, False), outputs[::-1], 0.5e-9, 9e-9, 1.0)[0] == wake
+
+
+def test_rail_drift_is_the_largest_move_with_its_sign():
+    rail = 0.6 + 0.015 * step(2e-9) - 0.040 * step(6e-9)
+    assert figures.rail_drift(TIME, rail, 0.6, 9e-9) == pytest.approx(-0.025, abs=1e-6)
+    assert figures.rail_drift(TIME, rail, 0.6, 4e-9) == pytest.approx(0.015, abs=1e-6)
+    dropped = 0.6 - 0.030 * step(2e-9) + 0.020 * step(6e-9)
+    assert figures.rail_drift(TIME, dropped, 0.6, 9e-9) == pytest.approx(-0.030, abs=1e-6)
+
+
+def test_rail_drift_ignores_the_wake_after_stop():
+    rail = 0.6 - 0.6 * step(8e-9)
+    assert figures.rail_drift(TIME, rail, 0.6, 7.9e-9) == pytest.approx(0.0, abs=1e-9)
+    assert figures.rail_drift(TIME, rail, 0.6, 9e-9) == pytest.approx(-0.6, abs=1e-6)
+
+
+def test_rail_drift_refuses_a_bad_record():
+    with pytest.raises(ValueError):
+        figures.rail_drift(TIME, np.full(10, 0.6), 0.6, 5e-9)
+    with pytest.raises(ValueError):
+        figures.rail_drift(TIME, np.where(TIME > 3e-9, np.nan, 0.6), 0.6, 5e-9)
+    with pytest.raises(ValueError):
+        figures.rail_drift(TIME, np.full_like(TIME, 0.6), 0.6, 20e-9)

@@ -1,7 +1,12 @@
+from functools import partial
+
 import numpy as np
 import pytest
 
-from rfmeas.trim import search
+from rfmeas import trim
+
+# The known sequences below are those of a six-bit search; the last test runs the product's width.
+search = partial(trim.search, bits=6)
 
 
 def threshold(lowest):
@@ -123,3 +128,12 @@ def test_predicate_not_bool_at_check():
         return None if len(calls) == 7 else code >= 40
     with pytest.raises(ValueError):
         search(hold)
+
+
+def test_every_threshold_at_the_product_width():
+    strongest = (1 << trim.BITS) - 1
+    for lowest in range(strongest + 2):
+        result = trim.search(threshold(lowest))
+        assert result["code"] == min(lowest, strongest)
+        assert result["err"] is (lowest > strongest)
+        assert len(result["trials"]) == trim.BITS + 1

@@ -1,22 +1,17 @@
-"""Types out spice/rf_column.sp: the 16 cell instances and their word-line wire estimates are regular, the rest is hand-written here."""
+"""Types out spice/rf_column.sp and spice/rf_footslice.sp: the 16 cell instances and the clamp levels are regular, the rest is hand-written here."""
 from pathlib import Path
 
 ROWS = 16
 
 HEAD = """* rf16x16 column: 16 cells, read sense, write drivers, footer slice
-* Written by tools/write_column.py, which types the regular cell and wire lines; the devices are hand-written there.
+* Written by tools/write_column.py, which types the regular cell and clamp lines; the devices are hand-written there.
 """
 
 BODY = """
 * The cells run from VDDA, which the level above ties to VDD, so that benches can tell the array's
 * supply current from that of the periphery.
 
-* WIRE ESTIMATES
-* Bitlines run 16 cell pitches of 2.4 um on Metal2 (0.2 fF/um), word lines one 3 um cell width each.
-CRBL RBL VSS 8f
-CWBL WBL VSS 8f
-CWBLB WBLB VSS 8f
-{wl_wire}
+* The wire loads come from the drawn column's extraction, so the schematic carries none.
 
 * PRECHARGE AND KEEPER
 XPRE RBL PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; restores about 20 fF of RBL in under 0.3 ns at ss
@@ -51,41 +46,76 @@ XWCP WBLB NCI VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWCN WBLB NCI VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * FOOTER SLICE
-XFOOT VVSS FON G5 G4 GX VSS rf_footslice
+XFOOT VVSS FON GA GB GC VSS rf_footslice
 .ends rf_column
+"""
+
+SLICE_HEAD = """* rf16x16 footer slice: active path and three clamp groups, one in every column
+* Written by tools/write_column.py, which types the regular clamp levels; the devices are hand-written there.
 """
 
 SLICE = """
 * The active path is a stacked pair, because a single device off in sleep leaks as much as the weakest
-* codes at fs and would keep code 0 from losing the replica. Clamp units are three diode levels,
-* the top one of minimum width. The top gate is the bit's select line, so a selected unit is diode-connected to
-* VVSS and a deselected one is off. Each slice holds two bit-5 units, one bit-4 unit and one unit of the
-* bit that the level above wires to GX.
-.subckt rf_footslice VVSS FON G5 G4 GX VSS
+* codes at fs and would keep code 0 from losing the replica.
+*
+* A clamp group is an NMOS diode stack and a PMOS diode stack in parallel from VVSS, switched to VSS by
+* a stacked NMOS pair on the group's select line (VDD selected, VSS not). The two stacks follow their own
+* device type, so the group tracks an array whose leakage is PMOS-led at sf and NMOS-led at fs. Group
+* weights are set by finger count: A and B are eight units, C is one. The level above wires A to CODE7,
+* B to CODE6, 5 or 4 and C to CODE3 to 0, or either to VSS.
+.subckt rf_footslice VVSS FON GA GB GC VSS
 XACT1 VVSS FON ACTM VSS sg13_lv_nmos w=1.5u l=0.13u  ; 16 pairs, about 200 ohm for the write current of one word
 XACT2 ACTM FON VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-{units}
+{groups}
 .ends rf_footslice
 """
 
-UNIT = """XU{n}A VVSS {gate} U{n}A VSS sg13_lv_nmos w=0.15u l=0.13u{note_top}
-XU{n}B U{n}A U{n}A U{n}B VSS sg13_lv_nmos w=0.6u l=0.13u{note_middle}
-XU{n}C U{n}B U{n}B VSS VSS sg13_lv_nmos w=1.5u l=0.13u{note_bottom}"""
+GROUPS = [("A", "GA", 8), ("B", "GB", 8), ("C", "GC", 1)]
+NMOS_LEVELS, PMOS_LEVELS = 7, 5
+TOP, LOWER, PMOS = 0.18, 0.8, 0.18  # finger widths of one unit, in um
+NOTES = {
+    "nmos_top": "one unit must not pull the tt rail below the loss rail from code 0",
+    "nmos_low": "four to five times the top, so six lower levels share the rail with it",
+    "pmos": "five levels; leads the group at sf, about a quarter of the NMOS stack at tt",
+    "switch": "stacked, so a deselected group leaks little; passes a group's nA with millivolts",
+}
+
+
+def group(name, line, weight, noted):
+    def note(key):
+        return f"  ; {NOTES[key]}" if noted else ""
+
+    lines = []
+    nmos = ["VVSS"] + [f"{name}N{level}" for level in range(1, NMOS_LEVELS)] + [f"{name}X"]
+    for level in range(NMOS_LEVELS):
+        width = TOP if level == 0 else LOWER
+        key = "nmos_top" if level == 0 else "nmos_low"
+        text = note(key) if level < 2 else ""
+        lines.append(f"X{name}N{level} {nmos[level]} {nmos[level]} {nmos[level + 1]} VSS sg13_lv_nmos "
+                     f"w={width * weight:.2f}u l=0.13u ng={weight}{text}")
+    pmos = ["VVSS"] + [f"{name}P{level}" for level in range(1, PMOS_LEVELS)] + [f"{name}X"]
+    for level in range(PMOS_LEVELS):
+        text = note("pmos") if level == 0 else ""
+        lines.append(f"X{name}P{level} {pmos[level + 1]} {pmos[level + 1]} {pmos[level]} VVSS sg13_lv_pmos "
+                     f"w={PMOS * weight:.2f}u l=0.13u ng={weight}{text}")
+    lines.append(f"X{name}S1 {name}X {line} {name}S VSS sg13_lv_nmos w=0.3u l=0.13u{note('switch')}")
+    lines.append(f"X{name}S2 {name}S {line} VSS VSS sg13_lv_nmos w=0.3u l=0.13u")
+    return "\n".join(lines)
 
 
 def column():
     word_lines = " ".join(f"WWL{row}" for row in range(ROWS)) + " " + " ".join(f"RWL{row}" for row in range(ROWS))
-    ports = f"SO {word_lines} DL WDEN PRE_N SLP FON G5 G4 GX VVSS VDDA VDD VSS"
+    ports = f"SO {word_lines} DL WDEN PRE_N SLP FON GA GB GC VVSS VDDA VDD VSS"
     cells = "\n".join(f"XCELL{row} RBL WBL WBLB WWL{row} RWL{row} VDDA VVSS VSS rf_bitcell" for row in range(ROWS))
-    wl_wire = "\n".join(f"CWW{row} WWL{row} VSS 0.6f\nCRW{row} RWL{row} VSS 0.6f" for row in range(ROWS))
-    gates = ["G5", "G5", "G4", "GX"]
-    notes = {"note_top": "  ; minimum, sets the unit's current", "note_middle": "  ; wider lower levels take less of the rail,",
-             "note_bottom": "  ; so that code 63 still holds at sf 0 C"}
-    units = "\n".join(UNIT.format(n=n + 1, gate=gate, **(notes if n == 0 else dict.fromkeys(notes, "")))
-                      for n, gate in enumerate(gates))
-    return (HEAD + f".subckt rf_column {ports}\n\n* CELLS\n{cells}\n" + BODY.format(wl_wire=wl_wire)
-            + SLICE.format(units=units))
+    return HEAD + f".subckt rf_column {ports}\n\n* CELLS\n{cells}\n" + BODY
+
+
+def footslice():
+    groups = "\n".join(group(name, line, weight, index == 0) for index, (name, line, weight) in enumerate(GROUPS))
+    return SLICE_HEAD + SLICE.format(groups=groups).lstrip("\n")
 
 
 if __name__ == "__main__":
-    Path(__file__).resolve().parents[1].joinpath("spice/rf_column.sp").write_text(column())
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    spice.joinpath("rf_column.sp").write_text(column())
+    spice.joinpath("rf_footslice.sp").write_text(footslice())

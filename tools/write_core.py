@@ -1,8 +1,15 @@
 """Types out spice/rf_core.sp, the level above the blocks, whose instance lines are regular."""
+import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from rfmeas.trim import BITS as CODE_BITS  # noqa: E402
+
 WORDS, BITS = 16, 16
-CLAMP_GX = ["G3"] * 8 + ["G2"] * 4 + ["G1"] * 2 + ["G0"] + ["VSS"]
+# Each slice holds clamp groups of 8, 8 and 1 units on its pins GA, GB and GC.
+CLAMP_GA = ["G7"] * 16
+CLAMP_GB = ["G6"] * 8 + ["G5"] * 4 + ["G4"] * 2 + ["VSS"] * 2
+CLAMP_GC = ["G3"] * 8 + ["G2"] * 4 + ["G1"] * 2 + ["G0"] + ["VSS"]
 
 
 def bus(name, count):
@@ -11,7 +18,7 @@ def bus(name, count):
 
 def core():
     ports = " ".join([bus("Q", BITS), "DET CLK WE", bus("WA", 4), bus("D", BITS), "RE", bus("RA", 4),
-                      "SLEEP", bus("CODE", 6), "REP_WE REP_D DET_EN VVSS VDDA VDD VSS"])
+                      "SLEEP", bus("CODE", CODE_BITS), "REP_WE REP_D DET_EN VVSS VDDA VDD VSS"])
     lines = [
         "* rf16x16 core: control, two row decoders, 16 columns, outputs, footer driver and replica",
         "* Written by tools/write_core.py, which types the regular instance lines.",
@@ -29,14 +36,14 @@ def core():
         "* COLUMNS",
     ]
     for bit in range(BITS):
-        lines.append(f"XCOL{bit} SO{bit} {bus('WWL', WORDS)} {bus('RWL', WORDS)} DL{bit} WDEN PRE_N SLP FON G5 G4 "
-                     f"{CLAMP_GX[bit]} VVSS VDDA VDD VSS rf_column")
+        lines.append(f"XCOL{bit} SO{bit} {bus('WWL', WORDS)} {bus('RWL', WORDS)} DL{bit} WDEN PRE_N SLP FON "
+                     f"{CLAMP_GA[bit]} {CLAMP_GB[bit]} {CLAMP_GC[bit]} VVSS VDDA VDD VSS rf_column")
     lines += ["", "* OUTPUTS"]
     lines += [f"XDOUT{bit} Q{bit} SO{bit} DOEN VDD VSS rf_dout" for bit in range(BITS)]
     lines += [
         "",
         "* FOOTER AND REPLICA",
-        "XFOOT FON G0 G1 G2 G3 G4 G5 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SLP VVSS VDD VSS rf_footdrv",
+        f"XFOOT FON {bus('G', CODE_BITS)} {bus('CODE', CODE_BITS)} SLP VVSS VDD VSS rf_footdrv",
         "XREP DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS rf_replica",
         "CVVSS VVSS VSS 50f  ; wire estimate, the rail across 16 columns and the replica",
         ".ends rf_core",

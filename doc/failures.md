@@ -55,3 +55,11 @@ Five of the 30 mismatch samples of hold_margin stopped with "timestep too small"
 ## A failed ngspice run hid its cause
 
 spice.run raised on ngspice's exit code before reading the log, so a transient that stopped on its time step reported only "exit code 1" and its retry never ran. The log is now read first.
+
+## Operating points of the sleeping column landed on another state near the loss rail
+
+The calibration took the array's current from 21 separate operating points, each with its own nodesets. At tt the point at a held rail of 0.75 V, just above the replica's loss rail (0.731 V), came out at 685 pA where a sweep through the held state gives 43 pA, because gmin stepping had put the replica into another state. A rail interpolated across that point is off by tens of millivolts. Fix: one DC sweep from the lowest rail upward, which follows the held state as the real rail rises at sleep and gives the same currents as the operating points at the other rails compared at tt (0.15 to 0.60 V and 0.90 to 1.05 V, within 2%). The grid is now 10 mV, and the sweep takes under a second where the operating points took about 28 s.
+
+## Whole-macro transients stopped on their time step at the supply node
+
+The whole-macro write-and-read transients stopped with "timestep too small, trouble with node vdd" at ss (11.0 ns into the run) and sf (11.2 ns), and a tt run at reltol=3e-3 stopped at 46.5 ns. The step fell to 1.25e-21 s, so the Newton iteration itself failed, not the truncation error. Each stop fell on a large simultaneous event: sixteen DOEN-gated output latches at tt, the write decoder's word-line drivers at ss. With an ideal supply in place of the 0.5 ohm feed the same ss run passed, so the feed node is where Newton fails. 10.8 pF of MIM decoupling on VDD moved the ss stop to 41.5 ns and left sf at 11.2 ns, so missing supply capacitance is not the cause, and no decoupling was added. Raising itl4 to 40, gmin to 1e-10, abstol to 1e-9, a shunt capacitance of 10 to 100 aF on every node, and the KLU solver each moved the stop or left it in place. Fix: gear integration at reltol=5e-4 for every whole-macro transient, which passed the same ss and sf decks. A run that still stops is repeated once at reltol=1e-4, and the checkerboard prints how many were (transient_retries).

@@ -1,0 +1,34 @@
+# CPU time
+
+CI may land on a machine with two cores and 120 minutes, so the whole `.ci/run` is held to a CPU budget (user plus system time of every process). `.ci/run` prints the total at its end, and every command bench prints its own CPU time, its simulations included, as the figure `cpu_s`.
+
+## Where the time goes
+
+The whole-macro transients dominate. One write-and-read transient of the checkerboard (175 ns, about 4,300 PSP devices with the bench's buffers and load flops) spends about 85% of its time loading the devices, at about 30 ms an iteration. A time point takes five to six Newton iterations, and about a fifth of the points are rejected on truncation error. The matrix solution is the rest.
+
+A checkerboard corner needs 64 reads (both patterns, before and after the sleep), so about 66 clock cycles of the whole macro, whatever the order of the runs. The sleep itself is cheap, because the clock is stopped.
+
+## Solver options on one deck
+
+We compared ngspice's options on the first 45 ns of the checkerboard's write-and-read transient at tt (schematic, the deck that `benches/macro.py` writes). The machine was shared while these ran (load 3 to 8), so CPU times carry about 20% of spread. Point and iteration counts are exact.
+
+| Options | CPU (s) | Points accepted | Rejected | Iterations | Outcome |
+|---|---|---|---|---|---|
+| gear, reltol 1e-3 (the first landing's) | 129 | 447 | 110 | 2750 | ran; the same deck stops at ss and sf |
+| gear, reltol 1e-3, KLU | 100 | 447 | 110 | 2750 | ran |
+| trap | 128 | | | | stopped at 21.0 ns |
+| gear, reltol 3e-3 | 104 | 316 | 49 | 2362 | ran; stopped at 46.5 ns when run to 95 ns |
+| gear, reltol 2e-3, trtol 15, KLU | 76 | 287 | 35 | 2224 | ran; stopped at 25.9 ns with a node shunt |
+| gear, trtol 20 | 95 | 316 | 60 | 2267 | ran |
+| gear, vntol 1e-4, abstol 1e-10 | | | | | stopped at 5.8 ns |
+| gear, 10.8 pF MIM decoupling on VDD | 125 | 447 | 111 | 2755 | ran, no change |
+| gear, bypass (first 15 ns) | 44 | 156 | 27 | 830 | no change against 41 s without |
+| gear, reltol 5e-4 | 169 | 568 | 152 | 3286 | ran |
+| gear, reltol 5e-4, itl4 25 | 164 | 568 | 152 | 3286 | identical |
+| gear, reltol 5e-4, KLU, step cap 5 ns | 115 | 562 | 152 | 3273 | as with the 1 ns cap (115 s) |
+
+The whole 175 ns transient at gear and reltol 5e-4 ran to the end at tt, ss and sf, with 12966, 13613 and 13393 iterations. With KLU the same runs took 382, 405 and 398 s against 537, 544 and 520 s with the default solver, along exactly the same time points and with the same waveforms (WDEN falling 341.7 ps after the written word line at tt in both). The benches therefore run gear at reltol 5e-4 with KLU. The stops and their cause are in doc/failures.md.
+
+## Calibration search
+
+A search took about 60 CPU-s at tt. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one DC sweep (under 1 s) on a 10 mV grid, and a trial takes its ramp in 200 steps (0.9 s against 2.7 s, with the replica's nodes within 0.1 mV of the finer run at tt). A search now takes about 20 CPU-s.
