@@ -117,23 +117,23 @@ Review of the first landing and of the revised plan
    * - R1
      - CI cannot finish on a two-core machine (2445 s on 8 loaded cores)
      - high
-     - macro_typical folded into the checkerboard bench; calibration from one DC sweep of the sleeping column and shorter trial steps; whole-macro transients at reltol=5e-4 without time-step stops
+     - macro_typical folded into the checkerboard bench, which runs once at tt; whole-macro transients at reltol=5e-4 with KLU and without time-step stops and reruns
      - CPU time printed by ``.ci/run``, ``cpu_s`` printed by every bench, doc/cpu.md; the budget stands in ``signoff/pending`` while it is missed
    * - R2
      - The clamp calibrates to code 1 at tt, ff and fs
      - high
-     - Clamp refitted (doc/sizing.md)
-     - Project rows on the code window, the rail's distance from the loss rail and every mismatch sample, at every corner
+     - Clamp groups of an NMOS and a PMOS diode stack in parallel on an eight-bit code, and a replica bleed of 6 um so that code 0 fails at ss and fs (doc/sizing.md)
+     - Project rows ``cal_code_floor``, ``cal_code_ceiling`` and ``cal_rail_near_loss`` (replica_trim, five corners), ``mismatch_no_cal_floor`` and ``mismatch_no_cal_err`` (30 samples at tt)
    * - R3
      - Whole-macro transients stop on their time step at ss and sf
      - medium
-     - Cause traced to a Newton failure at the supply feed node on large simultaneous events; decoupling did not cure it. Gear at reltol=5e-4
+     - Cause traced to a Newton failure at the supply feed node on large simultaneous events; 10.8 pF of decoupling did not cure it. Gear at reltol=5e-4 with KLU
      - ``transient_retries`` printed by checkerboard at every corner; doc/failures.md
    * - R4
      - Replica trials sleep it on a bench source
      - medium
-     - The whole sleeping core is solved at the calibrated code and one weaker and compared with the composed rail
-     - ``tools/core_op.py`` at five corners, recorded in doc/sizing.md
+     - The whole sleeping core settled at the calibrated code and one weaker, to be compared with the composed rail
+     - *not run*: ``tools/core_op.py``, listed in ``signoff/pending``
    * - P1
      - The clamp's slope differs 3.3 to 1 across corners
      - high
@@ -152,10 +152,10 @@ Review of the first landing and of the revised plan
    * - P4
      - A floating-rail transient cannot check the composed rail
      - medium
-     - Whole-core rail solved by a long settling run from the composed rail, decisive trials rerun from it
+     - Whole-core rail from a long settling run that starts on the composed rail, decisive trials rerun from it
      - As R4
    * - P5
      - A range bit inside CODE can break the search
      - medium
-     - See doc/sizing.md for the code's order
+     - No range selector is used. The code is plain binary, so it is monotonic in clamp strength by construction
      - Calibrated codes and the code window rows at every corner

@@ -41,7 +41,9 @@ def vector(node):
 
 def transient(pins, stop, saved, extra=(), uic=False, careful=False):
     """A transient of the whole macro. With uic it starts from the initial conditions given, without an
-    operating point, which for 4,000 devices asleep would take ngspice's gmin stepping many minutes."""
+    operating point, which suits a run that starts awake. A run that starts asleep takes its operating point
+    with the initial conditions held (about two CPU-minutes of gmin stepping at tt): from uic, every node
+    without a condition starts at 0 V and the first picoseconds kicked the rail by 130 mV."""
     level = bench.vdd()
     lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + core_lines() + list(extra)
     # Gear at reltol=5e-4: at 1e-3 the ss and sf runs stopped on their time step at the supply node. KLU
@@ -74,6 +76,24 @@ def write_then_read(words, code):
     stop = rise(WORDS + 1)
     clock(pins, stop)
     return pins, reads, stop
+
+
+def asleep(code, level):
+    """Initial conditions of the sleep path for a run that starts asleep, the clock low.
+
+    Without them the operating point may wake the macro: the sleep latch is transparent while CLK is low, and
+    in a start from uic FON rose for a moment and the active path pulled the rail 352 mV towards VSS (wake
+    bench, tt), which leakage recharges only over tens of microseconds.
+    """
+    nodes = {"sleep": level, "xcore.xctrl.xlatch_sleep.store": level, "xcore.xctrl.xlatch_sleep.store_n": 0,
+             "xcore.xctrl.sleep_l": level, "xcore.slp_n": 0, "xcore.slp": level,
+             "xcore.xctrl.clkb": level, "xcore.xctrl.clki": 0,
+             "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0}
+    for bit in range(trim.BITS):
+        selected = code >> bit & 1
+        nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}
+    lines = [f"v({node})={volts:.4g}" for node, volts in nodes.items()]
+    return [".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8)]
 
 
 def sleep_then_read(code, sleep_cycles):
@@ -116,8 +136,9 @@ def run_pattern(name, words, code, rail, sleep_cycles):
     saved_sleep = [f"q{bit}" for bit in range(BITS)] + ["vvss"]
     pins, reads, stop = sleep_then_read(code, sleep_cycles)
     extra = bench.cell_states(words, level, rail, prefix="xcore.", tag=f"{name}_sleep") + [f".ic v(vvss)={rail:.4f}"]
+    extra += asleep(code, level)
     where = bench.folder() / f"{name}_sleep"
-    simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved_sleep, extra, uic=True)
+    simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved_sleep, extra)
     after, time, signals = sampled(where, reads, saved_sleep)
     slept = (time, signals, figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2))
     tagged = [(name, "before", word, value) for word, value in before] + [(name, "after", word, value) for word, value in after]
@@ -231,10 +252,10 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
     stop = rise(sleep_cycles + 1)
     clock(pins, stop)
     start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
-    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"]
+    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level)
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
     saved = ["sleep", "vvss"] + [f"q{bit}" for bit in range(BITS)]
-    time, signals = run("wake", pins, stop, saved, extra, uic=True)
+    time, signals = run("wake", pins, stop, saved, extra)
     drift = figures.rail_drift(time, signals["v(vvss)"], rail, falling)
     outputs = [signals[name] for name in q_names()]
     wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - 1e-9, stop - 0.1e-9, level)

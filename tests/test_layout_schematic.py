@@ -7,11 +7,19 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("rf_column_layout", ROOT / "layout" / "rf_column.py")
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_script():
+    return load("layout/rf_column.py", "rf_column_layout")
+
+
+def load_writer():
+    return load("tools/write_column.py", "write_column")
 
 
 def test_lvs_copy_holds_every_device_and_no_capacitor():
@@ -22,13 +30,6 @@ def test_lvs_copy_holds_every_device_and_no_capacitor():
     assert not any(line.split()[0].upper().startswith("C") for line in copy if line.strip())
     for name in names:
         assert any(line.startswith(f".subckt {name}") for line in copy)
-
-
-def load_writer():
-    spec = importlib.util.spec_from_file_location("write_column", ROOT / "tools" / "write_column.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_footer_sizes_follow_the_schematic():

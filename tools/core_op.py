@@ -14,10 +14,10 @@ SETTLE = {"tt": 3e-3, "ss": 30e-3, "ff": 1e-3, "sf": 30e-3, "fs": 3e-3}
 def whole_core_rail(words, code, rail, settle, name):
     """Rail of the whole rf_core asleep at a code, the clock stopped, after settle from the composed rail.
 
-    An operating point of 4,000 devices drops its nodesets in gmin stepping, so the core starts from initial
-    conditions (the array storing words with its low sides on the composed rail, the replica as it settles
-    there) and runs for about three rail time constants with steps that grow to a tenth of that. Returns the
-    rail at the end and the number of array bits still in their written state.
+    The run starts from an operating point with the array storing words (low sides on the composed rail), the
+    replica as it settles there and the sleep path held, and then runs for about three rail time constants
+    with steps that grow to a tenth of that. Returns the rail at the end and the number of array bits still
+    in their written state.
     """
     level = bench.vdd()
     pins = stimulus.Pins(macro.INPUTS)
@@ -25,9 +25,10 @@ def whole_core_rail(words, code, rail, settle, name):
     pins.set("SLEEP", 0, 1)
     pins.set("REP_D", 0, 1)
     extra = bench.cell_states(words, level, rail, prefix="xcore.", tag=name) + [f".ic v(vvss)={rail:.4f}"]
+    extra += macro.asleep(code, level)
     lines = bench.supplies(level) + pins.lines(level, buffered=lambda pin: pin) + macro.core_lines() + extra
     lines += [".option method=gear reltol=5e-4", ".control", "set num_threads=1",
-              f"tran {settle / 1000:.4g} {settle:.4g} 0 {settle / 10:.4g} uic",
+              f"tran {settle / 1000:.4g} {settle:.4g} 0 {settle / 10:.4g}",
               f"meas tran rail_v find v(vvss) at={settle:.4g}", "let held = 0"]
     for row, word in enumerate(words):
         for column in range(16):

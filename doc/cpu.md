@@ -31,4 +31,4 @@ The whole 175 ns transient at gear and reltol 5e-4 ran to the end at tt, ss and 
 
 ## Calibration search
 
-A search took about 60 CPU-s at tt. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one DC sweep (under 1 s) on a 10 mV grid, and a trial takes its ramp in 200 steps (0.9 s against 2.7 s, with the replica's nodes within 0.1 mV of the finer run at tt). A search now takes about 20 CPU-s.
+A search took about 60 CPU-s at tt with six bits. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one slow ramp of the rail (about 3 s), which also avoids the operating points' wrong states (doc/failures.md). A trial in 200 steps took a third of the time but flipped the replica about 40 mV early at tt, so the trials keep their 2,000 steps. With eight bits a search makes nine trials, and it takes about 70 CPU-s at tt.

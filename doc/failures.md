@@ -56,10 +56,34 @@ Five of the 30 mismatch samples of hold_margin stopped with "timestep too small"
 
 spice.run raised on ngspice's exit code before reading the log, so a transient that stopped on its time step reported only "exit code 1" and its retry never ran. The log is now read first.
 
-## Operating points of the sleeping column landed on another state near the loss rail
+## Operating points of the sleeping column landed on other states
 
-The calibration took the array's current from 21 separate operating points, each with its own nodesets. At tt the point at a held rail of 0.75 V, just above the replica's loss rail (0.731 V), came out at 685 pA where a sweep through the held state gives 43 pA, because gmin stepping had put the replica into another state. A rail interpolated across that point is off by tens of millivolts. Fix: one DC sweep from the lowest rail upward, which follows the held state as the real rail rises at sleep and gives the same currents as the operating points at the other rails compared at tt (0.15 to 0.60 V and 0.90 to 1.05 V, within 2%). The grid is now 10 mV, and the sweep takes under a second where the operating points took about 28 s.
+The calibration took the array's current from 21 separate operating points, each with nodesets on the stored nodes. Some points landed on a state of the replica that draws far more than its written 1: at tt the point at 0.75 V gave 685 pA where the held state gives -63 pA, and with the refitted clamp the replica drew 200 nA at tt 0.4 V, 4.9 nA at ss 0.3 V and 116 nA at sf 0.3 V. Held at sf 0.3 V by a transient from its written state, the same replica settles to 32 pA and stays there for a second. A DC sweep carries such a state along from its first point, and nodesets on every replica node did not prevent it. Because these currents sit at the low rails of the strong codes, they moved the rails of the codes that the search tries first. Fix: the array's current now comes from one transient that holds the rail at 0.15 V for 10 ms and ramps it to the top of the grid over one second, as the real rail rises at sleep. The currents agree with the operating points wherever those landed on the held state (within 1% at tt between 0.15 and 0.60 V) and take about 3 s.
+
+## The refitted clamp calibrated to code 0 at ss and fs
+
+With the array's current from the ramp, the clamp refit that had been sized on operating points calibrated to code 0 at ss and fs (CAL_FLOOR). Without any clamp unit the rail settled at 0.565 V at ss and 0.550 V at fs, below the replica's loss rails of 0.569 and 0.598 V, because the off leakage of the active path and the deselected groups (about 6 nA at fs 0.6 V) and the cells' own junction and gate leakage already hold the rail there. Fix: the replica's bleed went from 2 to 6 um, so each diode level drops more and the replica loses its 1 at a cell supply 50 to 80 mV higher. The codes are now 5, 48, 25, 36 and 3 at tt, ss, ff, sf and fs, the nominal hold SNM at the calibrated rail is at least 206 mV at tt, ff and sf, and the sleep current at ff 85 C rose from 33% to 36% of the ungated array (development runs of replica_trim, hold_margin and sleep_leakage on the schematic).
+
+## A clamp referred to VSS could not span the corners
+
+A single diode stack of either device type needed about 300 times more units at one corner than at another: NMOS stacks at sf (fast PMOS floor, slow NMOS clamp, 0 C) and PMOS stacks at ss against ff 0 C. tt, ff and fs then calibrated to code 1. A clamp referred to VDD (PMOS units whose gates sit a leakage-biased stack below VDD) still spanned about 100 to 1, and at ss 0 C its bias node carried only tenths of a picoampere, about what the group switches' gates draw. Fix: each group is an NMOS and a PMOS diode stack in parallel, which follow the array's two device types, on an eight-bit code.
+
+## The column missed its read budget once drawn
+
+The drawn column took 0.86 ns from the read word line to SO at ss 0 C against the plan's 0.6 ns for RBL and sense. The drawn RBL carried 11.2 fF against an estimate of 8 fF, and the word lines three times their estimate, because the cell is 5.6 um wide. Moving VDDA away from RBL and RBL to other metals gained at most 40 ps. Fix: the read stack went from 0.3 to 0.6 um (with its copies in the replica and the DOEN delay), the word-line driver's final stage from 0.8/0.4 to 2.0/1.0 um, and RWL moved to Metal4, away from WWL. The extracted column now reads in 0.45 ns at ss 0 C.
+
+## The drawn read word line shorted to RBL
+
+When RWL moved to Metal4, the Metal3 pad of row 0's via stack overlapped the RBL riser, and LVS merged the two nets. The riser moved to Metal5. The same via's Metal2 pad then failed the Metal2 area rule (M2.d), which a flat 0.60 x 0.25 um pad meets while keeping its space to WWL.
 
 ## Whole-macro transients stopped on their time step at the supply node
 
-The whole-macro write-and-read transients stopped with "timestep too small, trouble with node vdd" at ss (11.0 ns into the run) and sf (11.2 ns), and a tt run at reltol=3e-3 stopped at 46.5 ns. The step fell to 1.25e-21 s, so the Newton iteration itself failed, not the truncation error. Each stop fell on a large simultaneous event: sixteen DOEN-gated output latches at tt, the write decoder's word-line drivers at ss. With an ideal supply in place of the 0.5 ohm feed the same ss run passed, so the feed node is where Newton fails. 10.8 pF of MIM decoupling on VDD moved the ss stop to 41.5 ns and left sf at 11.2 ns, so missing supply capacitance is not the cause, and no decoupling was added. Raising itl4 to 40, gmin to 1e-10, abstol to 1e-9, a shunt capacitance of 10 to 100 aF on every node, and the KLU solver each moved the stop or left it in place. Fix: gear integration at reltol=5e-4 for every whole-macro transient, which passed the same ss and sf decks. A run that still stops is repeated once at reltol=1e-4, and the checkerboard prints how many were (transient_retries).
+The whole-macro write-and-read transients stopped with "timestep too small, trouble with node vdd" at ss (11.0 ns into the run) and sf (11.2 ns), and a tt run at reltol=3e-3 stopped at 46.5 ns. The step fell to 1.25e-21 s, so the Newton iteration itself failed, not the truncation error. Each stop fell on a large simultaneous event: sixteen DOEN-gated output latches at tt, the write decoder's word-line drivers at ss. With an ideal supply in place of the 0.5 ohm feed the same ss run passed, so the feed node is where Newton fails. 10.8 pF of MIM decoupling on VDD moved the ss stop to 41.5 ns and left sf at 11.2 ns, so missing supply capacitance is not the cause, and no decoupling was added. Raising itl4 to 40, gmin to 1e-10, abstol to 1e-9, a shunt capacitance of 10 to 100 aF on every node, and the KLU solver each moved the stop or left it in place. Fix: gear integration at reltol=5e-4 for every whole-macro transient, which ran the whole 175 ns write-and-read deck to its end at tt, ss and sf. KLU takes the same time points there in three quarters of the CPU time (doc/cpu.md). A run that still stops is repeated once at reltol=1e-4, and the checkerboard prints how many were (transient_retries).
+
+## Replica trials with coarser steps flipped early
+
+To save time, a trial's 30 ms ramp was taken in 200 steps instead of 2,000. At tt the replica then lost its 1 about 40 mV below the rail at which it holds with the finer steps (the trial at code 6 flipped at 0.688 V), and the search settled on a code 107 mV below the loss rail. A check on one trial deck at code 7 had shown no difference, because that rail lay far from the fold. Fix: the trials keep their 2,000 steps.
+
+## Benches that start asleep kicked their rail at time 0
+
+The checkerboard's sleep runs and the wake bench started from initial conditions with uic: the array's nodes and the rail were set, and every other node started at 0 V. In the first picoseconds the sleep latch, SLP and the footer driver came up from 0 V, FON rose for a moment and the active path pulled the rail 310 to 360 mV towards VSS at every corner (the new rows on the rail's drift, CI run of the clamp refit). The array then slept far from the calibrated rail, and leakage recharges it only over tens of microseconds. Fix: the sleep path gets initial conditions too, and a run that starts asleep takes its operating point with every initial condition held (about two CPU-minutes of gmin stepping at tt). The wake bench's rail then stays within 0.03 mV of the settled value at ss until SLEEP falls.

@@ -8,11 +8,11 @@ python3 tools/sizing.py ss --vdd 1.32      # a crossing: the corner's process at
 python3 tools/sizing.py ss --temp 85       # or at another temperature
 ```
 
-The script runs the calibration search of the benches and prints the replica's loss rail, the calibrated code and its rail, the loss rail minus that rail, the array hold SNM at both rails, every trial of the search and the settled rail at a list of codes. Each run writes its decks under `build/sizing/CONDITION`. The table below was taken with the search as committed in 6a09dc4 (operating points of one sleeping column on a 50 mV grid, trials with a 30 ms ramp in 2000 steps) on the netlists of this revision, whose cell has the 0.6 um read stack.
+The script runs the calibration search of the benches and prints the replica's loss rail, the calibrated code and its rail, the loss rail minus that rail, the array hold SNM at both rails, every trial of the search and the settled rail at a list of codes. Each run writes its decks under `build/sizing/CONDITION`.
 
 ## How a code is judged
 
-The array's current into the rail is taken on a grid of held rails from operating points of one sleeping column and the replica, and the array draws sixteen times one column. The footer (rf_footdrv and 16 slices) is swept over the rail at each code. By Kirchhoff's law at the rail, the settled rail of a code is where the footer's extra current at that code meets the array's. A trial then does what the state machine sees: the replica, written 1, sleeps on that rail (reached by a 30 ms ramp), wakes and is read on DET. A code whose rail lies above the replica's loss rail counts as a loss without a transient. The loss rail itself comes from the replica alone, its rail ramped from VSS over one second until its 1 folds over. The search runs the trials in the state machine's order (clear each bit of 255 that still holds, then check the result).
+The array's current into the rail is taken from one sleeping column and the replica (sixteen columns are alike, and a cell draws nearly the same current whichever value it stores, so the array draws sixteen times one column). Their rail is held at 0.15 V for 10 ms and ramped to 50 mV below VDD over one second, so that the cells follow their held state as the real rail rises at sleep, and the current is read on a 10 mV grid. Operating points landed on states of the replica that draw nanoamperes to microamperes (doc/failures.md). The footer (rf_footdrv and 16 slices) is swept over the rail at each code. By Kirchhoff's law at the rail, the settled rail of a code is where the footer's extra current at that code meets the array's. A trial then does what the state machine sees: the replica, written 1, sleeps on that rail (reached by a 30 ms ramp), wakes and is read on DET. A code whose rail lies above the replica's loss rail counts as a loss without a transient. The loss rail itself comes from the replica alone, its rail ramped from VSS over one second until its 1 folds over. The search runs the trials in the state machine's order (clear each bit of 255 that still holds, then check the result).
 
 ## Clamp
 
