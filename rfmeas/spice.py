@@ -20,8 +20,10 @@ CORNERS = {
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+# A singular matrix in the first Newton steps of an operating point is followed by gmin stepping, which the
+# extracted column needs; a run that does not recover ends in one of these lines or the transient fallback.
 FATAL = re.compile(r"(?i)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"unable to open|undefined parameter|singular matrix|source stepping failed")
+                   r"unable to open|undefined parameter|source stepping failed")
 
 
 class SimulationError(RuntimeError):

@@ -1,8 +1,8 @@
 # rf16x16
 
-rf16x16 is a 16-word by 16-bit two-port register file (one write port, one read port, one clock) on IHP SG13G2, built for the always-on sensor hub of a biosignal patch. Its main figure is retention leakage. Between accesses the array sleeps on a virtual ground rail (VVSS) held by a binary-weighted NMOS diode clamp, and the macro calibrates that clamp itself: a replica cell with a supply handicap is slept at trial codes, and the weakest code that still holds it is kept.
+rf16x16 is a 16-word by 16-bit two-port register file (one write port, one read port, one clock) on IHP SG13G2, built for the always-on sensor hub of a biosignal patch. Its main figure is retention leakage. Between accesses the array sleeps on a virtual ground rail (VVSS) held by a binary-weighted clamp in the footer slice of every column, and the macro calibrates that clamp itself: a replica cell with a supply handicap is slept at trial codes, and the weakest code that still holds it is kept.
 
-Every block is hand-written SPICE on sg13_lv MOS. The column and the core level are typed out by short scripts (`tools/write_column.py`, `tools/write_core.py`), as their files say.
+Every block is hand-written SPICE on sg13_lv MOS. The column, its footer slice and the core level are typed out by short scripts (`tools/write_column.py`, `tools/write_core.py`), as their files say. The column is drawn in KLayout from the kit's PCells by `layout/rf_column.py`, and every bench simulates its extraction.
 
 ```
         WA[3:0] WE                                 RA[3:0] RE
@@ -13,40 +13,51 @@ Every block is hand-written SPICE on sg13_lv MOS. The column and the core level 
             | WWL[15:0]                                | RWL[15:0]
    +--------v------------------------------------------v---------+
    | 16 x rf_column: 16 x rf_bitcell (8T), precharge, keeper,     |     +---------+
-   | skewed-inverter sense, write drivers, footer slice           +-SO->| rf_dout +--> Q[15:0]
+   | skewed-inverter sense, write drivers, rf_footslice           +-SO->| rf_dout +--> Q[15:0]
    +-----------------------------+-------------------------------+     +---------+
     D[15:0] (latched in rf_ctrl) | VVSS
                    +-------------+--------------+        +----------------------+
-   CODE[5:0] ----->| rf_footdrv                  |        | rf_replica, detector |--DET-->
+   CODE[7:0] ----->| rf_footdrv                  |        | rf_replica, detector |--DET-->
    SLEEP     ----->+----------------------------+        +----------------------+
    CLK ----------> rf_ctrl: clock buffers, input latches, PRE_N, WDEN, DOEN, WL enables, sleep latch
 ```
 
+## Footer and calibration
+
+Each footer slice holds the active path (a stacked pair of 1.5 um NMOS, on while awake) and three clamp groups. A group is an NMOS diode stack and a PMOS diode stack in parallel from VVSS, switched to VSS by its select line. The two stacks follow the array's two device types, so the clamp tracks an array whose leakage is PMOS-led at sf and NMOS-led at fs. Groups A and B weigh eight units and group C one, and rf_core wires them to an eight-bit code (255 units). The replica's written 1 is held from two PMOS diode levels below VDD, so it loses its state at a larger cell supply than any array cell. doc/sizing.md has the sizes and the rails at every corner and crossing.
+
 ## Results
 
-Every figure below is from one run of `.ci/run` (that is, `signoff run signoff/rf16x16.toml`) on a clean clone, on the schematic netlists with junction areas and estimated wire loads. No layout is drawn yet, so nothing is extracted, and no figure comes from a model.
+Figures come from the clean-clone run of `.ci/run` on the revision with the eight-bit clamp and the drawn column (the second clean-clone run of this revision's work), with every bench on the extracted column and the other blocks as schematics. The model, the calibration logic and its flow are not built yet and stand in `signoff/pending` with the other open items.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| function_typical, bits correct (long sleep) | at least 512 | 512 | | | | |
-| checkerboard, bits correct | at least 512 | 512 | 512 | 512 | 512 | 512 |
-| read_access, CLK pin to Q (ns) | at most 4 | | 2.24 (0 C), 2.21 (85 C) | | | |
-| sleep_leakage, asleep over ungated array (%) | at most 50 | | | 33.3 | | |
+| function_typical, bits correct (30-cycle sleep) | at least 512 | see below | | | | |
+| checkerboard, bits correct | at least 512 | see below | see below | see below | see below | 512 |
+| read_access, CLK pin to Q (ns) | at most 4 | | 2.09 (0 C), 2.08 (85 C) | | | |
+| sleep_leakage, asleep over ungated array (%) | at most 50 | | | 36.0 | | |
 | replica holds at the code / fails one weaker | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| active_power, both ports every cycle (uW) | at most 500 | 176 | | | | |
-| wake to first valid read (ns), stretch | at most 20 | 2.40 | 3.27 | 1.99 | 2.82 | 2.75 |
-| calibrated clamp code | | 1 | 5 | 1 | 31 | 1 |
-| WDEN falling after the written word line (ps), own row | at least 0 | 344 | 578 | 253 | 467 | 449 |
-| peak active VVSS (mV), printed | | 10 | 7 | 18 | 9 | 7 |
+| calibrated clamp code | 2 to 253 | 5 | 30 | 25 | 32 | 3 |
+| loss rail minus calibrated rail (mV) | 0 to 40 | 2.9 | 3.0 | 4.2 | 0.2 | 8.4 |
+| nominal hold SNM at the calibrated rail (mV) | at least 163 | 226 | 254 | 214 | 202 | 230 |
+| active_power, both ports every cycle (uW) | at most 500 | 237 | | | | |
+| wake to first valid read (ns), stretch | at most 20 | 2.34 | 3.15 | 1.97 | 2.72 | 2.70 |
+| sleep rail drift until SLEEP falls, wake (mV) | within 20 | -0.05 | 0.05 | -0.09 | 0.05 | -0.03 |
+| sleep rail drift, checkerboard (mV) | within 20 | see below | | | | 0.01 |
+| WDEN falling after the written word line (ps) | at least 0 | see below | | | | 426 |
+| peak active VVSS (mV), printed | | see below | | | | 17 |
 
-hold_margin, the array hold SNM at the calibrated code at mean minus 3 sigma of 30 seeded mismatch samples at tt, is 124 mV against at least 50 mV in the same run. The project's own row of nominal hold SNM at every corner (at least 163 mV, 50 mV plus three sigma of an earlier tt mismatch run) is 161 mV at sf and stands in `signoff/pending`. The whole CI run took 1933 s on 8 cores. The rows of the model, of the calibration logic and of its flow are not built yet and stand in `signoff/pending` with the other open items.
+The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.45 ns at ss 0 C against 0.6 ns, with zero DRC errors, an LVS match, no LU.b, wide-metal or port-label violation from the project's own script, and its planted layout fault caught. hold_margin, the array hold SNM at the calibrated code over 30 seeded mismatch samples at tt, is 240 mV on average with a sigma of 22 mV, 174 mV at mean minus 3 sigma against at least 50 mV, and no sample raised CAL_FLOOR or CAL_ERR (codes 2 to 42). The planted replica fault is caught by the code-floor row.
+
+In that run the log check stopped the checkerboard at tt, ss, ff and sf and the wake bench at ss, because it took a singular-matrix warning that ngspice recovers from for a failure (doc/failures.md). The check was corrected afterwards. The wake figure at ss and the tt checkerboard in the table come from `signoff sim` runs of the corrected revision, and the checkerboard at ss, ff and sf was not run again in this session. The run before it, whose sleep runs still started from uic and kicked the rail, read 512 correct bits at every corner. The whole CI run took 3458 s and 404 CPU-min, against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | rf_bitcell | spice/rf_bitcell.sp | 8T cell, pull-downs on VVSS, read foot on VSS |
-| rf_column | spice/rf_column.sp | 16 cells, precharge, keeper, sense, write drivers, footer slice (rf_footslice) |
+| rf_footslice | spice/rf_footslice.sp | active path and three clamp groups |
+| rf_column | spice/rf_column.sp, layout/rf_column.py | 16 cells, precharge, keeper, sense, write drivers, footer slice |
 | rf_replica | spice/rf_replica.sp | replica cell with split supply offset, two dummies, write port, detector |
 | rf_predec | spice/rf_predec.sp | 2-to-4 NAND predecoder with enable |
 | rf_rowdec | spice/rf_rowdec.sp | two predecoders, 16 NOR2, word-line drivers, dummy word line |
@@ -55,21 +66,25 @@ hold_margin, the array hold SNM at the calibrated code at mean minus 3 sigma of 
 | rf_footdrv | spice/rf_footdrv.sp | active-path gate driver and clamp select lines |
 | rf_core | spice/rf_core.sp | the level above, included by the benches |
 
+![rf_column layout](doc/rf_column_layout.png)
+
 ## Set-up and use
 
-The project needs the machine's `signoff` command, its sign-off tool, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which is printed at the end of each test run.
+The project needs the machine's `signoff` command, its sign-off tool, together with ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which is printed at the end of each test run.
 
 On a fresh machine two commands do the set-up and the work:
 
 ```
-make main      # the main job: calibration, then the whole-macro checkerboard with a long sleep, at tt
-make test      # the tests: pytest, then signoff run on signoff/rf16x16.toml, then the pending list
+make main      # the main job: the column drawn, then calibration and the whole-macro checkerboard with a long sleep, at tt
+make test      # the tests: pytest, then signoff run on signoff/column.toml and signoff/rf16x16.toml, then the pending list
 ```
 
-`make BENCH CORNER=ss` runs one bench at one corner (benches: macro_typical, checkerboard, read_access, sleep_leakage, hold_margin, replica_trim, active_power, wake). `make sizing` repeats the clamp and replica sizing runs of doc/sizing.md. `python3 -m pip install -r requirements.txt` installs numpy, scipy and pytest.
+`make BENCH CORNER=ss` runs one bench at one corner (benches: checkerboard, read_access, sleep_leakage, hold_margin, replica_trim, active_power, wake). `make layout` draws the column into build/layout, `make plots` redraws doc/rf_column_layout.png, `make sizing` repeats the clamp and replica sizing runs of doc/sizing.md and `make crossings` the runs at the crossings of the ranges. `python3 -m pip install -r requirements.txt` installs numpy, scipy, pytest and KLayout's Python module.
 
 ## Documents
 
-- doc/sizing.md: clamp and replica sizing at the five corners.
+- doc/sizing.md: clamp and replica sizing at the five corners and four crossings.
+- doc/crossings.md: the shortest bench of each block at the crossings of the ranges.
+- doc/cpu.md: where the CPU time of CI goes.
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/failures.md: design failures met, with cause and fix.

@@ -87,3 +87,7 @@ To save time, a trial's 30 ms ramp was taken in 200 steps instead of 2,000. At t
 ## Benches that start asleep kicked their rail at time 0
 
 The checkerboard's sleep runs and the wake bench started from initial conditions with uic: the array's nodes and the rail were set, and every other node started at 0 V. In the first picoseconds the sleep latch, SLP and the footer driver came up from 0 V, FON rose for a moment and the active path pulled the rail 310 to 360 mV towards VSS at every corner (the new rows on the rail's drift, CI run of the clamp refit). The array then slept far from the calibrated rail, and leakage recharges it only over tens of microseconds. Fix: the sleep path gets initial conditions too, and a run that starts asleep takes its operating point with every initial condition held (about two CPU-minutes of gmin stepping at tt). The wake bench's rail then stays within 0.03 mV of the settled value at ss until SLEEP falls.
+
+## The log check stopped sleep runs that had recovered
+
+Once the sleep runs took their operating point on the extracted column, ngspice warned of a singular matrix at an internal gate node in its first Newton steps and then finished the operating point by gmin stepping and the transient to its end. The log check read the warning as a failure, so the checkerboard at tt, ss, ff and sf and the wake bench at ss gave no figures in the clean-clone run. Fix: a singular matrix alone no longer fails a run. A run that does not recover still fails on the time-step stop, the aborted analysis, the failed source stepping or the transient fallback of the operating point (tests/test_spice_log.py).

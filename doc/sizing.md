@@ -16,7 +16,7 @@ The array's current into the rail is taken from one sleeping column and the repl
 
 ## Clamp
 
-Each column's footer slice holds the active path (a stacked pair of 1.5 um NMOS, on when awake) and three clamp groups. A group is an NMOS diode stack and a PMOS diode stack in parallel from VVSS, switched to VSS by a stacked pair of 0.3 um NMOS whose gates are the group's select line. rf_footdrv drives a line to VDD when its CODE bit is set and SLEEP is high, and to VSS otherwise. A deselected line and a select pin held by a bench are both at VSS, so the operating points of the sleeping column see the clamp exactly as it sleeps at code 0.
+Each column's footer slice holds the active path (a stacked pair of 1.5 um NMOS, on when awake) and three clamp groups. A group is an NMOS diode stack and a PMOS diode stack in parallel from VVSS, switched to VSS by a stacked pair of 0.3 um NMOS whose gates are the group's select line. rf_footdrv drives a line to VDD when its CODE bit is set and SLEEP is high, and to VSS otherwise. A deselected line and a select pin held by a bench are both at VSS, so the sleeping column's rail ramp sees the clamp exactly as it sleeps at code 0.
 
 | Part | Devices | One unit |
 |---|---|---|
@@ -32,48 +32,51 @@ Groups A and B are eight units each and group C is one unit. The weight is set b
 | GB | 8 | G6 in 8, G5 in 4, G4 in 2, VSS in 2 |
 | GC | 1 | G3 in 8, G2 in 4, G1 in 2, G0 in 1, VSS in 1 |
 
-The clamp follows the replica over the corners because its two stacks follow the array's two device types. A single NMOS stack of seven levels needed about 320 times more units at sf (fast PMOS floor, slow NMOS clamp at 0 C) than at tt, and a single PMOS stack of four levels about 290 times more at ss than at ff 0 C. In parallel the needed codes span 2 to 144 over the nine conditions. Between codes 16 and 64 the rail moves 34 to 160 mV a doubling of the code at tt and the warm conditions and 13 to 47 mV at ss and sf. The steep conditions calibrate at codes of 8 and above, where the rail one code weaker is at most 13 mV higher (tt is the exception, see below).
+The clamp follows the replica over the corners because its two stacks follow the array's two device types. A single NMOS stack of seven levels needed about 320 times more units at sf (fast PMOS floor, slow NMOS clamp at 0 C) than at tt, and a single PMOS stack of four levels about 290 times more at ss than at ff 0 C. In parallel the calibrated codes span 3 to 52 over the corners and crossings (one crossing calibrates to code 0, see below), and between codes 16 and 64 the rail moves 20 to 150 mV for a doubling of the code.
 
 A clamp referred to VDD (PMOS units whose gates sit a leakage-biased diode stack below VDD) was tried first. With the best bias tried the needed codes still spanned about 100 to 1, because at 0 C the replica's own current near its fold dominates the rail's load. Its bias node carries a few tenths of a picoampere at ss 0 C, about as much as the gate current of the group switches that the units would need, since the benches hold every select pin at VSS.
 
 ## Replica
 
-The replica uses the array cell's own devices and sizes. Its 1 is held from VDDR, two PMOS diode levels (0.15/0.13 um) below VDDA, and the opposite pull-up runs from HM1, one level down. The bleed under the diode levels is a 2.0 um PMOS held off. With the former 1.5 um bleed the array hold SNM at the loss rail was 160 mV at ff and 161 mV at sf, and a fine code can put the calibrated rail within a millivolt of the loss rail. With 2.0 um the replica loses its 1 at an array cell supply 15 to 20 mV higher, and the SNM at the loss rail is 168.6 mV at sf and 170.2 mV at ff.
+The replica uses the array cell's own devices and sizes. Its 1 is held from VDDR, two PMOS diode levels (0.15/0.13 um) below VDDA, and the opposite pull-up runs from HM1, one level down. The bleed under the diode levels is a 6 um PMOS held off, 40 times the diode width, so that each level drops enough for the replica to lose its 1 at a cell supply of 0.52 to 0.65 V over the corners and crossings. With a 2 um bleed it lost its 1 below the rail that code 0 leaves at ss and fs, and those corners calibrated to code 0 (doc/failures.md).
 
 ## Results
 
-The hold SNM is the nominal one (smaller lobe) of an array cell with its pull-downs on the rail. "One weaker" is the search's trial at the calibrated code less one, with its settled rail. The replica held in the check step at the calibrated code in every run.
+Every figure below comes from `tools/sizing.py` on the schematic, run once at each condition after the bleed went to 6 um. The hold SNM is the nominal one (smaller lobe) of an array cell with its pull-downs on the rail. The replica held in the check step at the calibrated code in every run, and the rail one code weaker lies above the loss rail wherever that code exists.
 
-| Condition | Loss rail (V) | Code | Rail at code (V) | Loss rail minus rail (mV) | SNM at code (mV) | SNM at loss rail (mV) | One weaker (rail, V) |
+| Condition | Loss rail (V) | Code | Rail at code (V) | Loss rail minus rail (mV) | SNM at code (mV) | SNM at loss rail (mV) | Rail one code weaker (V) |
 |---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.716 | 2 | 0.693 | 23.0 | 200.8 | 188.9 | fails (0.784) |
-| ss 1.08 V 0 C | 0.569 | 144 | 0.569 | 0.3 | 215.1 | 215.0 | fails (0.569) |
-| ff 1.32 V 85 C | 0.821 | 18 | 0.804 | 17.5 | 179.4 | 170.2 | fails (0.815) |
-| sf 1.08 V 0 C | 0.574 | 79 | 0.574 | 0.4 | 168.8 | 168.6 | fails (0.575) |
-| fs 1.08 V 85 C | 0.598 | 16 | 0.598 | 0.6 | 191.6 | 191.4 | fails (0.605) |
-| ss 1.32 V 0 C | 0.760 | 28 | 0.760 | 0.1 | 234.0 | 234.0 | fails (0.760) |
-| ff 1.08 V 85 C | 0.619 | 53 | 0.617 | 1.7 | 161.0 | 160.1 | fails (0.619) |
-| ss 1.08 V 85 C | 0.579 | 8 | 0.579 | 0.8 | 200.1 | 199.9 | fails (0.592) |
-| ff 1.32 V 0 C | 0.867 | 12 | 0.861 | 6.0 | 159.2 | 156.0 | fails (0.865) |
+| tt 1.20 V 25 C | 0.647 | 5 | 0.645 | 1.8 | 225.2 | 224.4 | 0.651 |
+| ss 1.08 V 0 C | 0.495 | 48 | 0.494 | 1.1 | 253.2 | 252.5 | 0.495 |
+| ff 1.32 V 85 C | 0.740 | 25 | 0.736 | 4.2 | 214.3 | 212.1 | 0.742 |
+| sf 1.08 V 0 C | 0.513 | 34 | 0.512 | 1.3 | 202.7 | 202.1 | 0.514 |
+| fs 1.08 V 85 C | 0.523 | 3 | 0.515 | 8.2 | 229.5 | 225.7 | 0.524 |
+| ss 1.32 V 0 C | 0.673 | 0 (CAL_FLOOR) | 0.650 | 23.8 | 290.9 | 278.6 | - |
+| ff 1.08 V 85 C | 0.541 | 52 | 0.519 | 21.1 | 211.4 | 200.7 | 0.524 |
+| ss 1.08 V 85 C | 0.510 | 16 | 0.505 | 5.3 | 237.9 | 235.2 | 0.514 |
+| ff 1.32 V 0 C | 0.802 | 5 | 0.782 | 20.1 | 200.7 | 190.2 | 0.798 |
 
 Settled rail (V) at a few codes:
 
 | Condition | 0 | 1 | 2 | 4 | 16 | 64 | 255 |
 |---|---|---|---|---|---|---|---|
-| tt 1.20 V 25 C | 0.788 | 0.784 | 0.693 | 0.660 | 0.550 | 0.450 | 0.205 |
-| ss 1.08 V 0 C | 0.632 | 0.632 | 0.631 | 0.629 | 0.621 | 0.594 | 0.545 |
-| ff 1.32 V 85 C | 1.212 | 1.180 | 1.158 | 1.101 | 0.827 | 0.515 | 0.248 |
-| sf 1.08 V 0 C | 0.892 | 0.860 | 0.835 | 0.796 | 0.680 | 0.586 | 0.511 |
-| fs 1.08 V 85 C | 0.681 | 0.672 | 0.663 | 0.648 | 0.598 | 0.530 | 0.448 |
-| ss 1.32 V 0 C | 0.771 | 0.771 | 0.770 | 0.769 | 0.764 | 0.748 | 0.716 |
-| ff 1.08 V 85 C | 0.998 | 0.986 | 0.975 | 0.955 | 0.791 | 0.605 | 0.218 |
-| ss 1.08 V 85 C | 0.848 | 0.848 | 0.700 | 0.700 | 0.550 | 0.400 | 0.250 |
-| ff 1.32 V 0 C | 0.932 | 0.922 | 0.912 | 0.897 | 0.847 | 0.440 | 0.250 |
+| tt 1.20 V 25 C | 0.720 | 0.701 | 0.683 | 0.651 | 0.538 | 0.363 | 0.207 |
+| ss 1.08 V 0 C | 0.564 | 0.563 | 0.561 | 0.558 | 0.540 | 0.478 | 0.364 |
+| ff 1.32 V 85 C | 1.207 | 1.178 | 1.158 | 1.098 | 0.824 | 0.520 | 0.251 |
+| sf 1.08 V 0 C | 0.889 | 0.859 | 0.834 | 0.789 | 0.621 | 0.410 | 0.205 |
+| fs 1.08 V 85 C | 0.546 | 0.532 | 0.524 | 0.505 | 0.415 | 0.288 | 0.162 |
+| ss 1.32 V 0 C | 0.650 | 0.649 | 0.648 | 0.646 | 0.633 | 0.593 | 0.500 |
+| ff 1.08 V 85 C | 0.997 | 0.980 | 0.969 | 0.954 | 0.773 | 0.474 | 0.220 |
+| ss 1.08 V 85 C | 0.745 | 0.713 | 0.687 | 0.642 | 0.505 | 0.317 | 0.160 |
+| ff 1.32 V 0 C | 0.865 | 0.843 | 0.823 | 0.798 | 0.654 | 0.444 | 0.253 |
 
-Rails are interpolated from the array's current on a 50 mV grid. Just below its fold the replica draws a steep crowbar, so the interpolated load has a hump between the two grid points around the loss rail, and no code settles inside it. At tt codes 0 and 1 settle beyond the hump (above the loss rail), which is why the calibrated rail there sits 23 mV below the loss rail.
 
-At ff 85 C the sleeping array and replica draw 113.6 nA at the calibrated rail against 342.8 nA ungated (33.1%). At tt they draw 0.46 nA at 0.693 V. The clamp has no bias current; its select lines are static in sleep.
+At ss 1.32 V 0 C the rail that code 0 leaves (0.650 V) lies 24 mV below the replica's loss rail (0.673 V), so that crossing calibrates to code 0 and raises CAL_FLOOR. The array is then slept on the unclamped rail with a hold SNM of 291 mV, so data are safe, but the code window is missed there. It stands in `signoff/pending` with the other crossings.
+
+The benches run the same search on the extracted column, so their codes differ from these by a few steps (30 at ss in the CI run against 48 here).
+
+At ff 85 C the sleeping array and replica draw 125.5 nA at the calibrated rail against 349.6 nA ungated (35.9%, development run of the sleep_leakage bench on the schematic). The clamp has no bias current, and its select lines are static in sleep.
 
 ## Mismatch
 
-The replica's mismatch moves its loss rail with a sigma of about 39 mV at tt. At the top of the range the rail at code 255 is 0.205 V at tt, far below the nominal loss rail, so no sample raises CAL_ERR. At the bottom, code 0 leaves the rail at 0.788 V, 72 mV above the nominal loss rail. That rail is set by what the array pushes at a cell supply near 0.4 V against the off leakage of the active path, the deselected groups and the cells' own paths to VSS, not by the clamp. A replica that fails more than 72 mV (1.8 sigma) late therefore still calibrates to code 0 and raises CAL_FLOOR. With the cell's read stack widened from 0.3 to 0.6 um, the push of one column at tt and 0.7 V fell from 7.9 to 2.3 pA (taken to be the read device's gate current from every QB held at the rail), and the code-0 rail came down with it, from 0.810 to 0.788 V on the 50 mV grid. The 30-sample run has not been repeated with this clamp.
+The replica's mismatch moves its loss rail with a sigma of about 39 mV at tt. At the top of the range the rail at code 255 is 0.207 V at tt, far below the nominal loss rail, so no sample raises CAL_ERR. At the bottom, code 0 leaves the rail at 0.720 V, 73 mV (1.9 sigma) above the nominal loss rail. That rail is set by what the array pushes against the off leakage of the active path, the deselected groups and the cells' own paths to VSS, not by the clamp, so a replica that fails more than 73 mV late would still calibrate to code 0 and raise CAL_FLOOR. The 30 seeded samples of the hold_margin row are judged by the rows ``mismatch_no_cal_floor`` and ``mismatch_no_cal_err`` in every CI run.
