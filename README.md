@@ -32,8 +32,8 @@ Figures come from the clean-clone run of `.ci/run` on the revision with the eigh
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| function_typical, bits correct (30-cycle sleep) | at least 512 | see below | | | | |
-| checkerboard, bits correct | at least 512 | see below | see below | see below | see below | 512 |
+| function_typical, bits correct (30-cycle sleep) | at least 512 | 512 | | | | |
+| checkerboard, bits correct | at least 512 | 512 | see below | see below | see below | 512 |
 | read_access, CLK pin to Q (ns) | at most 4 | | 2.09 (0 C), 2.08 (85 C) | | | |
 | sleep_leakage, asleep over ungated array (%) | at most 50 | | | 36.0 | | |
 | replica holds at the code / fails one weaker | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
@@ -43,13 +43,13 @@ Figures come from the clean-clone run of `.ci/run` on the revision with the eigh
 | active_power, both ports every cycle (uW) | at most 500 | 237 | | | | |
 | wake to first valid read (ns), stretch | at most 20 | 2.34 | 3.15 | 1.97 | 2.72 | 2.70 |
 | sleep rail drift until SLEEP falls, wake (mV) | within 20 | -0.05 | 0.05 | -0.09 | 0.05 | -0.03 |
-| sleep rail drift, checkerboard (mV) | within 20 | see below | | | | 0.01 |
-| WDEN falling after the written word line (ps) | at least 0 | see below | | | | 426 |
-| peak active VVSS (mV), printed | | see below | | | | 17 |
+| sleep rail drift, checkerboard (mV) | within 20 | 0.01 | | | | 0.01 |
+| WDEN falling after the written word line (ps) | at least 0 | 334 | | | | 426 |
+| peak active VVSS (mV), printed | | 20 | | | | 17 |
 
 The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.45 ns at ss 0 C against 0.6 ns, with zero DRC errors, an LVS match, no LU.b, wide-metal or port-label violation from the project's own script, and its planted layout fault caught. hold_margin, the array hold SNM at the calibrated code over 30 seeded mismatch samples at tt, is 240 mV on average with a sigma of 22 mV, 174 mV at mean minus 3 sigma against at least 50 mV, and no sample raised CAL_FLOOR or CAL_ERR (codes 2 to 42). The planted replica fault is caught by the code-floor row.
 
-In that run the log check stopped the checkerboard at tt, ss, ff and sf and the wake bench at ss, because it took a singular-matrix warning that ngspice recovers from for a failure (doc/failures.md). The check was corrected afterwards. The wake figure at ss and the tt checkerboard in the table come from `signoff sim` runs of the corrected revision, and the checkerboard at ss, ff and sf was not run again in this session. The run before it, whose sleep runs still started from uic and kicked the rail, read 512 correct bits at every corner. The whole CI run took 3458 s and 404 CPU-min, against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md).
+In that run the log check stopped the checkerboard at tt, ss, ff and sf and the wake bench at ss, because it took a singular-matrix warning that ngspice recovers from for a failure (doc/failures.md). The check was corrected afterwards. The wake figure at ss and the tt checkerboard in the table come from `signoff sim` runs of the corrected revision (the tt checkerboard took 44 CPU-min, with no transient run twice), and the checkerboard at ss, ff and sf was not run again in this session. The run before it, whose sleep runs still started from uic and kicked the rail, read 512 correct bits at every corner. The whole CI run took 3458 s and 404 CPU-min, against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md).
 
 ## Blocks
 
