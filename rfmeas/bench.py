@@ -1,4 +1,5 @@
 """Deck parts shared by the command benches: corner, netlist, supplies and the sleeping-array sweep."""
+import functools
 import os
 import re
 import resource
@@ -30,7 +31,12 @@ def print_figures(figures):
 def column_extracted():
     """True when the netlist holds the drawn column's extraction, which is flat: x1/n becomes x1_n."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    return bool(given) and re.search(r"\bxcell0_q\b", Path(given).read_text()) is not None
+    return bool(given) and holds_flat_cells(given)
+
+
+@functools.lru_cache(maxsize=4)
+def holds_flat_cells(path):
+    return re.search(r"\bxcell0_q\b", Path(path).read_text()) is not None
 
 
 def cell_node(column, row, side, prefix=""):
