@@ -7,10 +7,11 @@ from rfmeas import bench, calibrate, leakage, pattern  # noqa: E402
 
 
 def main():
-    found = calibrate.search(pattern.checkerboard())
+    words = pattern.checkerboard()
+    found = calibrate.search(words)
     figures = calibrate.report(found)
-    _, asleep = bench.sleeping_column(found["rail"], "asleep")
-    _, ungated = bench.sleeping_column(0.0, "ungated")
+    _, asleep = bench.sleeping_column(found["rail"], "asleep", words)
+    _, ungated = bench.sleeping_column(0.0, "ungated", words)
     figures["sleep_current_na"] = asleep * 1e9
     figures["ungated_current_na"] = ungated * 1e9
     figures["leak_ratio_pct"] = leakage.leak_ratio_pct(asleep, ungated)

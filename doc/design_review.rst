@@ -117,7 +117,7 @@ Review of the first landing and of the revised plan
    * - R1
      - CI cannot finish on a two-core machine (2445 s on 8 loaded cores)
      - high
-     - macro_typical folded into the checkerboard bench, which runs once at tt; whole-macro transients at reltol=5e-4 with KLU and without time-step stops and reruns
+     - macro_typical folded into the checkerboard bench, which runs once at tt; whole-macro transients at reltol=5e-4 with KLU and without time-step stops and reruns; the checkerboard in 50 cycles instead of 66; the footer summed from one sweep run per search; active power over two periods of its pattern. Not met after four attempts (doc/cpu.md)
      - CPU time printed by ``.ci/run``, ``cpu_s`` printed by every bench, doc/cpu.md; the budget stands in ``signoff/pending`` while it is missed
    * - R2
      - The clamp calibrates to code 1 at tt, ff and fs
@@ -132,8 +132,8 @@ Review of the first landing and of the revised plan
    * - R4
      - Replica trials sleep it on a bench source
      - medium
-     - The whole sleeping core settled at the calibrated code and one weaker, to be compared with the composed rail
-     - *not run*: ``tools/core_op.py``, listed in ``signoff/pending``
+     - The whole sleeping core settled at the calibrated code and one weaker and compared with the composed rail. The first run found the core up to 24 mV above it, because a cell pushes more into the rail storing 0, so the search now takes the array's current for the stored words. At ss and sf the replica still folds over in the core at the calibrated code
+     - ``tools/core_op.py`` at five corners, outside CI (doc/sizing.md); the ss and sf cases stand in ``signoff/pending``
    * - P1
      - The clamp's slope differs 3.3 to 1 across corners
      - high

@@ -134,83 +134,158 @@ def footer_current(code, name):
     return data[:, 0], data[:, 1]
 
 
-def sleeping_column(forced, name, column=0):
-    """One sleeping column and the replica with the rail held at forced, every clamp unit deselected.
+def footer_units(name):
+    """The footer's current over a forced rail at code 0 and at each code bit alone, from one ngspice run.
 
-    The sixteen columns hold the same devices and, in sleep, the same pin levels, and a cell is symmetric, so
-    it draws the same currents whichever value it stores. The array therefore draws sixteen times the currents
-    of one column, solved here storing ones, which is the state the solver's gmin stepping reaches even where
-    it drops the nodesets; the stored count is checked. Returns the current pushed into the rail and the
-    current drawn from VDDA, each for the whole array and replica.
+    The clamp groups join the forced rail to VSS in parallel, and their gates sit at the rails, so the current
+    at any code is the current at code 0 plus what each of its bits adds alone (footer_sum). One run with the
+    code sources altered between sweeps loads the netlist once instead of once for every trial code.
     """
     level = vdd()
+    where = folder() / name
+    lines = [f"Vdd VDD 0 {level}", "Vss VSS 0 0", "Vforce VVSS 0 0"] + footer_lines(0, level)
+    lines += [f"XSLICE{column} VVSS FON {' '.join(CLAMP_GX[column])} VSS rf_footslice" for column in range(16)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for bit in [None, *range(trim.BITS)]:
+        if bit is not None:
+            lines += [f"alter vcode{previous} = 0" for previous in [bit - 1] if previous >= 0] + [f"alter vcode{bit} = {level}"]
+        label = "code0" if bit is None else f"bit{bit}"
+        lines += [f"dc vforce 0 {level:.3f} 0.005", "let sunk = -i(vforce)", f"wrdata {label}.txt sunk"]
+    lines.append(".endc")
+    spice.run(deck("rf16x16 footer at code 0 and at each bit alone", lines), where, "sweep")
+    units = {}
+    for bit in [None, *range(trim.BITS)]:
+        label = "code0" if bit is None else f"bit{bit}"
+        data = np.loadtxt(where / f"{label}.txt", skiprows=1, ndmin=2)
+        if data.shape[1] != 2 or len(data) < 2:
+            raise spice.SimulationError(f"the footer sweep {label} in {where} is not complete")
+        units[0 if bit is None else 1 << bit] = (data[:, 0], data[:, 1])
+    volts = units[0][0]
+    if any(len(sweep[0]) != len(volts) or np.any(sweep[0] != volts) for sweep in units.values()):
+        raise spice.SimulationError(f"the footer sweeps in {where} do not share one rail grid")
+    return units
+
+
+def footer_sum(units, code):
+    """Footer current at a code from footer_units: code 0's current plus the part each set bit adds."""
+    volts, sunk = units[0]
+    total = np.array(sunk, float)
+    for bit in range(trim.BITS):
+        if code >> bit & 1:
+            total += units[1 << bit][1] - sunk
+    return volts, total
+
+
+def column_groups(words):
+    """The bit patterns that the sixteen columns store, each with the number of columns that store it."""
+    if len(words) != 16:
+        raise ValueError(f"{len(words)} words given, the array holds 16")
+    groups = {}
+    for column in range(16):
+        bits = tuple(int(word) >> column & 1 for word in words)
+        groups[bits] = groups.get(bits, 0) + 1
+    return list(groups.items())
+
+
+def sleeping_columns(words, rail, stored_rail=None):
+    """Deck lines of one sleeping column for each pattern of column_groups(words), and the replica, on rail.
+
+    A cell does not draw the same current whichever value it stores: the read device's gate hangs on QB alone,
+    so one column storing zeros pushes about 60% more into the rail than one storing ones (tt, 0.645 V). Each
+    column pattern of the stored words is therefore solved, and the array's currents are the patterns' sums
+    weighted by the number of columns. Returns the lines, the initial node voltages and the groups.
+    """
+    level = vdd()
+    low = rail if stored_rail is None else stored_rail
     grounded = " ".join(["VSS"] * 32)
-    lines = [f"Vdd VDD 0 {level}", f"Vdda_column VDDA_COLUMN 0 {level}", f"Vdda_replica VDDA_REPLICA 0 {level}",
-             "Vss VSS 0 0", f"Vslp SLP 0 {level}", "Vfon FON 0 0",
-             f"Vforce VVSS 0 {forced:.4f}", "Vcolumn VVSS VVSS_COLUMN 0", "Vreplica VVSS VVSS_REPLICA 0",
-             f"XCOL{column} SO {grounded} VSS VSS VDD SLP FON VSS VSS VSS VVSS_COLUMN VDDA_COLUMN VDD VSS rf_column",
+    groups = column_groups(words)
+    lines = [f"Vdd VDD 0 {level}", f"Vdda_replica VDDA_REPLICA 0 {level}", "Vss VSS 0 0", f"Vslp SLP 0 {level}",
+             "Vfon FON 0 0", f"Vforce VVSS 0 {rail}", "Vreplica VVSS VVSS_REPLICA 0",
              "XREP DET VSS VDD VSS VVSS_REPLICA VDDA_REPLICA VDD VSS rf_replica"]
     nodes = []
-    for row in range(16):
-        nodes += [f"v({cell_node(column, row, 'q')})={level}", f"v({cell_node(column, row, 'qb')})={forced:.4f}"]
+    for column, (bits, _) in enumerate(groups):
+        lines += [f"Vdda{column} VDDA{column} 0 {level}", f"Vcolumn{column} VVSS VVSS{column} 0",
+                  f"XCOL{column} SO{column} {grounded} VSS VSS VDD SLP FON VSS VSS VSS VVSS{column} VDDA{column} VDD VSS rf_column"]
+        for row, bit in enumerate(bits):
+            high, low_side = ("q", "qb") if bit else ("qb", "q")
+            nodes += [f"v({cell_node(column, row, high)})={level}", f"v({cell_node(column, row, low_side)})={low:.4f}"]
+    return lines, nodes, groups
+
+
+def written_cells(groups):
+    """Control lines that count, as 'held', the array's cells (columns weighted) in their written state."""
+    lines = ["let held = 0"]
+    for column, (bits, count) in enumerate(groups):
+        for row, bit in enumerate(bits):
+            high, low = (cell_node(column, row, side) for side in (("q", "qb") if bit else ("qb", "q")))
+            lines.append(f"let held = held + {count} * (v({high}) gt v({low}))")
+    return lines
+
+
+def sleeping_column(forced, name, words):
+    """The sleeping array storing words and the replica, with the rail held at forced, every clamp unit
+    deselected, from an operating point. Returns the current pushed into the rail and the current drawn
+    from VDDA, each for the whole array and replica.
+
+    The operating point may land on the inverse of the stored words, the state the solver's gmin stepping
+    reaches even where it drops the nodesets. That is accepted only where every column stores as many ones
+    as zeros, as in the checkerboard, so that the inverse draws the same currents.
+    """
+    level = vdd()
+    lines, nodes, groups = sleeping_columns(words, f"{forced:.4f}", forced)
     nodes += [f"v(xrep.q)={level - 0.3:.3f}", f"v(xrep.qb)={forced:.4f}",
               f"v(xrep.xdum0.q)={level}", f"v(xrep.xdum0.qb)={forced:.4f}",
               f"v(xrep.xdum1.qb)={level}", f"v(xrep.xdum1.q)={forced:.4f}"]
     lines += [".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    push = " + ".join(f"{count} * -i(vcolumn{column})" for column, (_, count) in enumerate(groups))
+    supply = " + ".join(f"{count} * -i(vdda{column})" for column, (_, count) in enumerate(groups))
     lines += [".option itl1=1000", ".control", "set num_threads=1", "op",
-              "let column_push = -i(vcolumn)", "let replica_push = -i(vreplica)",
-              "let column_supply = -i(vdda_column)", "let replica_supply = -i(vdda_replica)", "let high_rows = 0"]
-    lines += [f"let high_rows = high_rows + (v({cell_node(column, row, 'q')}) gt v({cell_node(column, row, 'qb')}))" for row in range(16)]
-    lines += ["print column_push replica_push column_supply replica_supply high_rows", ".endc"]
-    values, _ = spice.run(deck("rf16x16 one sleeping column and the replica, clamp off", lines), folder() / name, "op")
-    names = ("column_push", "replica_push", "column_supply", "replica_supply", "high_rows")
-    column_push, replica_push, column_supply, replica_supply, high_rows = spice.finite(values, *names)
-    if int(high_rows) not in (0, 16):
-        raise spice.SimulationError(f"the operating point stores {int(high_rows)} ones in column {column}, not 16 or none")
-    return 16 * column_push + replica_push, 16 * column_supply + replica_supply
+              f"let array_push = {push}", "let replica_push = -i(vreplica)",
+              f"let array_supply = {supply}", "let replica_supply = -i(vdda_replica)"]
+    lines += written_cells(groups)
+    lines += ["print array_push replica_push array_supply replica_supply held", ".endc"]
+    values, _ = spice.run(deck("rf16x16 the sleeping array and the replica, clamp off", lines), folder() / name, "op")
+    names = ("array_push", "replica_push", "array_supply", "replica_supply", "held")
+    array_push, replica_push, array_supply, replica_supply, held = spice.finite(values, *names)
+    balanced = all(2 * sum(bits) == len(bits) for bits, _ in groups)
+    if int(held) != 256 and not (balanced and int(held) == 0):
+        raise spice.SimulationError(f"the operating point holds {int(held)} of the 256 written bits")
+    return array_push + replica_push, array_supply + replica_supply
 
 
-def cells_sweep(grid, name, column=0, settle=10e-3, ramp=1.0):
+def cells_sweep(grid, name, words, settle=10e-3, ramp=1.0):
     """The array's and replica's push into the rail over a grid of held rails, from one slow ramp.
 
-    The column starts storing ones and the replica as it settles asleep, both on the grid's lowest rail, which
-    is held for 10 ms and then ramped to the highest over one second, as the real rail rises at sleep. The
-    cells follow their held state, and at 1 V/s the displacement current of the nodes that follow the rail is
-    some femtoamperes. Operating points, with nodesets on the stored nodes or on every replica node, landed
-    on states that draw 0.2 to 11 uA (the replica at tt 0.4 V, the column at ss 0.15 V), and a DC sweep
-    carries such a state along. Returns the push and the count of rows still storing ones, on the grid.
+    The array stores words (one column for each column pattern, see sleeping_columns) and the replica starts
+    as it settles asleep, both on the grid's lowest rail, which is held for 10 ms and then ramped to the
+    highest over one second, as the real rail rises at sleep. The cells follow their held state, and at
+    1 V/s the displacement current of the nodes that follow the rail is some femtoamperes. Operating points,
+    with nodesets on the stored nodes or on every replica node, landed on states that draw 0.2 to 11 uA (the
+    replica at tt 0.4 V, the column at ss 0.15 V), and a DC sweep carries such a state along. Returns the push
+    and the number of the 256 cells still in their written state, on the grid.
     """
-    level = vdd()
     low, high = grid[0], grid[-1]
     if len(grid) < 2 or np.any(np.diff(grid) <= 0):
         raise ValueError("the rail grid must rise")
-    grounded = " ".join(["VSS"] * 32)
-    lines = [f"Vdd VDD 0 {level}", f"Vdda_column VDDA_COLUMN 0 {level}", f"Vdda_replica VDDA_REPLICA 0 {level}",
-             "Vss VSS 0 0", f"Vslp SLP 0 {level}", "Vfon FON 0 0",
-             f"Vforce VVSS 0 PWL(0 {low:.4f} {settle:.6g} {low:.4f} {settle + ramp:.6g} {high:.4f})",
-             "Vcolumn VVSS VVSS_COLUMN 0", "Vreplica VVSS VVSS_REPLICA 0",
-             f"XCOL{column} SO {grounded} VSS VSS VDD SLP FON VSS VSS VSS VVSS_COLUMN VDDA_COLUMN VDD VSS rf_column",
-             "XREP DET VSS VDD VSS VVSS_REPLICA VDDA_REPLICA VDD VSS rf_replica"]
-    nodes = []
-    for row in range(16):
-        nodes += [f"v({cell_node(column, row, 'q')})={level}", f"v({cell_node(column, row, 'qb')})={low:.4f}"]
+    lines, nodes, groups = sleeping_columns(words, f"PWL(0 {low:.4f} {settle:.6g} {low:.4f} {settle + ramp:.6g} {high:.4f})", low)
     nodes += [f"v(xrep.{node})={volts:.4f}" for node, volts in replica_state(low, f"{name}_replica").items()]
     lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    push = " + ".join(f"{count} * -i(vcolumn{column})" for column, (_, count) in enumerate(groups))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {ramp / 2000:.6g} {settle + ramp:.6g} 0 {ramp / 500:.6g}",
-              "let push = 16 * -i(vcolumn) - i(vreplica)", "let high_rows = 0 * push"]
-    lines += [f"let high_rows = high_rows + (v({cell_node(column, row, 'q')}) gt v({cell_node(column, row, 'qb')}))"
-              for row in range(16)]
-    lines += ["wrdata ramp.txt v(vvss) push high_rows", ".endc"]
+              f"let push = {push} - i(vreplica)"]
+    lines += written_cells(groups)
+    lines += ["let held = held + 0 * push", "wrdata ramp.txt v(vvss) push held", ".endc"]
     where = folder() / name
-    spice.run(deck("rf16x16 one sleeping column and the replica on a rising rail, clamp off", lines), where, "ramp")
+    spice.run(deck("rf16x16 the sleeping array and the replica on a rising rail, clamp off", lines), where, "ramp")
     data = np.loadtxt(where / "ramp.txt", skiprows=1, ndmin=2)
     if data.ndim != 2 or data.shape[1] != 4 or data[-1, 0] < settle + ramp * 0.999:
         raise spice.SimulationError(f"the rail ramp in {where} did not run to its end")
     rising = data[data[:, 0] >= settle]
-    rails, push, rows = rising[:, 1], rising[:, 2], rising[:, 3]
+    rails, push, held = rising[:, 1], rising[:, 2], rising[:, 3]
     keep = np.concatenate([[True], np.diff(rails) > 0])
-    return np.interp(grid, rails[keep], push[keep]), np.round(np.interp(grid, rails[keep], rows[keep]))
+    return np.interp(grid, rails[keep], push[keep]), np.round(np.interp(grid, rails[keep], held[keep]))
+
 
 def replica_loss_rail(name="replica", ramp=1.0):
     """Rail at which the replica, written 1 and asleep, loses its 1. It does not depend on the clamp code.
@@ -232,13 +307,6 @@ def replica_loss_rail(name="replica", ramp=1.0):
     keep = np.concatenate([[True], np.diff(volts) > 0])
     loss = rail.replica_loss_rail(volts[keep], q[keep], qb[keep])
     return level if loss is None else loss  # a replica that never loses its 1 holds up to VDD
-
-
-def pushed(cells, foot, code, forced):
-    """Net current into a rail held at forced at a clamp code: the cells' push less what the selected units add."""
-    volts, sunk = foot[code]
-    _, sunk_off = foot[0]
-    return cells - float(np.interp(forced, volts, sunk)) + float(np.interp(forced, volts, sunk_off))
 
 
 def settled_rail(grid, cells, foot_code, foot_off):

@@ -9,19 +9,24 @@ def search(words, low=0.15, step=0.01):
 
     Each trial is what the state machine sees: the replica, written 1, sleeps on the rail that the array and
     the footer settle to at the trial code, wakes, and DET is read. The settled rail comes from Kirchhoff's
-    law at the rail, between the array's current on a grid of held rails (sixteen times one column, from
-    one DC sweep) and the footer's current at the trial code (a DC sweep of rf_footdrv and 16 slices).
+    law at the rail, between the array's current on a grid of held rails (one column for each column pattern
+    of words, weighted by its count, from one slow ramp) and the footer's current at the trial code (summed
+    from bench.footer_units).
     A code whose rail does not settle below the top of the grid loses the replica, and so does one whose rail
     lies above the replica's loss rail: there the replica's own supply has collapsed, and whichever state it
     wakes into is chance.
     """
     top = bench.vdd() - 0.05
     grid = np.round(np.arange(low, top + step / 2, step), 4)
-    curve, _ = bench.cells_sweep(grid, "cells")
+    curve, _ = bench.cells_sweep(grid, "cells", words)
     loss = bench.replica_loss_rail()
-    found = {"cells": (grid, curve), "foot": {0: bench.footer_current(0, "footer_code0")}, "rails": {}, "loss_rail": loss}
+    found = {"cells": (grid, curve), "units": bench.footer_units("footer_units"), "foot": {}, "rails": {}, "loss_rail": loss}
+    det = {}
 
     def hold(code):
+        # The check step repeats the last code that held, whose trial deck would be the same one again.
+        if code in det:
+            return waveform.logic_value(det[code], bench.vdd()) == 1
         try:
             level = rail_at(found, code)
         except ValueError:
@@ -30,21 +35,35 @@ def search(words, low=0.15, step=0.01):
         found["rails"][code] = level
         if level >= loss:
             return False
-        det = bench.replica_after_sleep(level, f"trial_code{code}")
-        return waveform.logic_value(det, bench.vdd()) == 1
+        det[code] = bench.replica_after_sleep(level, f"trial_code{code}")
+        return waveform.logic_value(det[code], bench.vdd()) == 1
 
     found |= trim.search(hold)
     found["rail"] = found["rails"][found["code"]]
+    check_sum(found)
     return found
 
 
 def rail_at(found, code):
-    """Settled rail at any code, from the search's operating points and the footer at that code."""
+    """Settled rail at any code, from the array's current and the footer at that code (summed from its bits)."""
     foot = found["foot"]
     if code not in foot:
-        foot[code] = bench.footer_current(code, f"footer_code{code}")
+        foot[code] = bench.footer_sum(found["units"], code)
     grid, curve = found["cells"]
-    return bench.settled_rail(grid, curve, foot[code], foot[0])
+    return bench.settled_rail(grid, curve, foot[code], found["units"][0])
+
+
+def check_sum(found, tolerance=1e-3):
+    """The calibrated code's rail again from the footer simulated at that code, which must agree with the
+    summed footer within 1 mV. The search fails otherwise, because its rails would not be the footer's."""
+    code = found["code"]
+    if found["rail"] is None:
+        return
+    grid, curve = found["cells"]
+    direct = bench.settled_rail(grid, curve, bench.footer_current(code, f"footer_code{code}"), found["units"][0])
+    if abs(direct - found["rail"]) > tolerance:
+        raise ValueError(f"at code {code} the summed footer settles the rail at {found['rail']:.4f} V and the "
+                         f"footer simulated at that code at {direct:.4f} V")
 
 
 def report(found):

@@ -39,7 +39,7 @@ def vector(node):
     return node if node.startswith("i(") else f"v({node})"
 
 
-def transient(pins, stop, saved, extra=(), uic=False, careful=False):
+def transient(pins, stop, saved, extra=(), uic=False, careful=False, after=(), kept=(), cap=1e-9):
     """A transient of the whole macro. With uic it starts from the initial conditions given, without an
     operating point, which suits a run that starts awake. A run that starts asleep takes its operating point
     with the initial conditions held (about two CPU-minutes of gmin stepping at tt): from uic, every node
@@ -49,8 +49,8 @@ def transient(pins, stop, saved, extra=(), uic=False, careful=False):
     # Gear at reltol=5e-4: at 1e-3 the ss and sf runs stopped on their time step at the supply node. KLU
     # followed the same time points as the default solver here in three quarters of the time.
     lines += [".option method=gear klu reltol=" + ("1e-4" if careful else "5e-4"), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(map(vector, saved)), f"tran 100p {stop:.4g} 0 1n{' uic' if uic else ''}",
-              "wrdata wave.txt " + " ".join(map(vector, saved)), ".endc"]
+              "save " + " ".join(map(vector, [*saved, *kept])), f"tran 100p {stop:.4g} 0 {cap:.4g}{' uic' if uic else ''}",
+              "wrdata wave.txt " + " ".join(map(vector, saved)), *after, ".endc"]
     return lines
 
 
@@ -96,8 +96,9 @@ def asleep(code, level):
     return [".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8)]
 
 
-def sleep_then_read(code, sleep_cycles):
-    """Asleep at time 0 on the settled rail, SLEEP falls while CLK is low, then every word is read."""
+def sleep_then_access(code, sleep_cycles, written=None):
+    """Asleep at time 0 on the settled rail, SLEEP falls while CLK is low, then every word is read. With
+    written, cycle k after the wake also writes word k - 1 of it, the row read in the cycle before."""
     pins = stimulus.Pins(INPUTS)
     pins.set_bus("CODE", trim.BITS, 0, code)
     pins.set("SLEEP", 0, 1)
@@ -105,15 +106,38 @@ def sleep_then_read(code, sleep_cycles):
     wake = rise(sleep_cycles) - bench.PERIOD / 2
     pins.set("SLEEP", wake, 0)
     reads = []
-    for index in range(WORDS):
+    cycles = WORDS + (written is not None)
+    for index in range(cycles):
         cycle = sleep_cycles + index
         start = wake if index == 0 else rise(cycle) - bench.PERIOD / 2
-        pins.set("RE", start, 1)
-        pins.set_bus("RA", 4, start, index)
-        reads.append((index, rise(cycle) + SAMPLE_AFTER))
-    stop = rise(sleep_cycles + WORDS)
+        read, write = index < WORDS, written is not None and index > 0
+        pins.set("RE", start, int(read))
+        pins.set("WE", start, int(write))
+        if read:
+            pins.set_bus("RA", 4, start, index)
+            reads.append((index, rise(cycle) + SAMPLE_AFTER))
+        if write:
+            pins.set_bus("WA", 4, start, index - 1)
+            pins.set_bus("D", BITS, start, written[index - 1])
+    stop = rise(sleep_cycles + cycles)
     clock(pins, stop, first_cycle=sleep_cycles)  # the clock is stopped, low, while the macro sleeps
     return pins, reads, stop
+
+
+def cell_vectors(prefix="xcore."):
+    """Both stored nodes of every array cell, which stored_words reads and the run must therefore save."""
+    return [bench.cell_node(column, row, side, prefix) for row in range(WORDS) for column in range(BITS) for side in ("q", "qb")]
+
+
+def stored_words(prefix="xcore."):
+    """Control lines that print the word each row stores at the end of a run, as w0 to w15."""
+    lines = []
+    for row in range(WORDS):
+        lines.append(f"let w{row} = 0")
+        for column in range(BITS):
+            high, low = (f"v({bench.cell_node(column, row, side, prefix)})[length(time) - 1]" for side in ("q", "qb"))
+            lines.append(f"let w{row} = w{row} + ({high} gt {low}) * {1 << column}")
+    return lines + ["print " + " ".join(f"w{row}" for row in range(WORDS))]
 
 
 def sampled(where, reads, saved):
@@ -122,72 +146,96 @@ def sampled(where, reads, saved):
     return [(word, waveform.word_at(time, signals, names, at, bench.vdd())) for word, at in reads], time, signals
 
 
-def run_pattern(name, words, code, rail, sleep_cycles):
-    """Both transients of one pattern. Returns the reads, tagged before and after the sleep, and the waveforms."""
+def write_run(words, code):
+    """Awake from uic with the inverse stored: every word written over its inverse, each read a cycle later."""
     level = bench.vdd()
-    saved = [f"q{bit}" for bit in range(BITS)] + ["vvss", "xcore.wden", "xcore.dwl_w"] + [f"xcore.wwl{row}" for row in range(WORDS)]
+    saved = [f"q{bit}" for bit in range(BITS)] + ["vvss", "xcore.wden"] + [f"xcore.wwl{row}" for row in range(WORDS)]
     pins, reads, stop = write_then_read(words, code)
-    where = bench.folder() / f"{name}_active"
-    start = bench.cell_states(pattern.inverse(words, BITS), level, 0.0, prefix="xcore.", tag=f"{name}_active")
-    simulate(f"rf16x16 {name} written and read", where, pins, stop, saved, start, uic=True)
-    before, time, signals = sampled(where, reads, saved)
-    active = (time, signals)
+    where = bench.folder() / "checkerboard_active"
+    start = bench.cell_states(pattern.inverse(words, BITS), level, 0.0, prefix="xcore.", tag="checkerboard_active")
+    simulate("rf16x16 checkerboard written and read", where, pins, stop, saved, start, uic=True)
+    read, time, signals = sampled(where, reads, saved)
+    return read, time, signals
 
-    saved_sleep = [f"q{bit}" for bit in range(BITS)] + ["vvss"]
-    pins, reads, stop = sleep_then_read(code, sleep_cycles)
-    extra = bench.cell_states(words, level, rail, prefix="xcore.", tag=f"{name}_sleep") + [f".ic v(vvss)={rail:.4f}"]
+
+def sleep_run(name, stored, code, rail, sleep_cycles, written=None):
+    """Asleep on the settled rail storing stored, woken and read; with written, that pattern is written
+    behind the reads and the words the array holds at the end are returned as well."""
+    level = bench.vdd()
+    saved = [f"q{bit}" for bit in range(BITS)] + ["vvss"]
+    if written is not None:
+        saved += ["xcore.wden"] + [f"xcore.wwl{row}" for row in range(WORDS)]
+    pins, reads, stop = sleep_then_access(code, sleep_cycles, written)
+    extra = bench.cell_states(stored, level, rail, prefix="xcore.", tag=name) + [f".ic v(vvss)={rail:.4f}"]
     extra += asleep(code, level)
-    where = bench.folder() / f"{name}_sleep"
-    simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved_sleep, extra)
-    after, time, signals = sampled(where, reads, saved_sleep)
-    slept = (time, signals, figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2))
-    tagged = [(name, "before", word, value) for word, value in before] + [(name, "after", word, value) for word, value in after]
-    return tagged, active, slept
+    where = bench.folder() / name
+    # A 5 ns cap on the step lets the quiet sleep, with the clock stopped, pass in fewer points. In the
+    # write-and-read deck the 5 ns cap changed the number of points by 1%.
+    values = simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved, extra,
+                      after=stored_words() if written is not None else (),
+                      kept=cell_vectors() if written is not None else (), cap=5e-9)
+    read, time, signals = sampled(where, reads, saved)
+    held = [int(value) for value in spice.finite(values, *(f"w{row}" for row in range(WORDS)))] if written is not None else None
+    drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2)
+    return read, time, signals, drift, held
 
 
-def wden_after_wwl(time, signals, level):
-    """Least time from a written word line falling to WDEN falling, over the write cycles (positive is safe)."""
+def wden_after_wwl(time, signals, level, first_cycle=0):
+    """Least time from a written word line falling to WDEN falling, over the write cycles (positive is safe).
+    Row r is written in cycle first_cycle + r."""
     lines = [signals[f"v(xcore.wwl{row})"] for row in range(WORDS)]
-    return figures.release_after_line(time, lines, signals["v(xcore.wden)"], [rise(row) for row in range(WORDS)], level)
+    starts = [rise(first_cycle + row) for row in range(WORDS)]
+    return figures.release_after_line(time, lines, signals["v(xcore.wden)"], starts, level)
 
 
 def checkerboard_run(code, rail, sleep_cycles):
+    """The checkerboard written over its inverse and read, slept and read again with the inverse written
+    behind the reads, and the inverse, as the array holds it at the end of that run, slept and read.
+
+    The first two runs are independent and run side by side. Every bit is written both ways, read after a
+    write and read after a sleep in both states, in 50 cycles of the whole macro."""
     board = pattern.checkerboard(WORDS, BITS)
     expected = {"checkerboard": board, "inverse": pattern.inverse(board, BITS)}
-    reads, figures = [], {}
     level = bench.vdd()
-    # The two patterns run side by side, each in its own folders, to halve the bench's wall time.
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        runs = {name: pool.submit(run_pattern, name, words, code, rail, sleep_cycles) for name, words in expected.items()}
-    drifts = []
-    for name in expected:
-        tagged, active, slept = runs[name].result()
-        reads += tagged
-        drifts.append(slept[2])
-        time, signals = active
-        after_first = time >= rise(0)
-        figures[f"wden_after_wwl_ps_{name}"] = wden_after_wwl(time, signals, level) * 1e12
-        figures[f"vvss_peak_mv_{name}"] = float(signals["v(vvss)"][after_first].max()) * 1e3
-    figures["bits_ok"] = pattern.bits_ok(expected, reads, WORDS, BITS)
-    figures["wden_after_wwl_ps"] = min(figures.pop("wden_after_wwl_ps_checkerboard"), figures.pop("wden_after_wwl_ps_inverse"))
-    figures["vvss_peak_mv"] = max(figures.pop("vvss_peak_mv_checkerboard"), figures.pop("vvss_peak_mv_inverse"))
-    figures["rail_drift_mv"] = max(drifts, key=abs) * 1e3
-    figures["transient_retries"] = len(RETRIED)
-    figures["words_wrong"] = sum(1 for name, _, word, value in reads if value != expected[name][word])
+        active = pool.submit(write_run, board, code)
+        first = pool.submit(sleep_run, "checkerboard_sleep", board, code, rail, sleep_cycles, expected["inverse"])
+        written, time, signals = active.result()
+        slept, sleep_time, sleep_signals, first_drift, held = first.result()
+    last, _, _, last_drift, _ = sleep_run("inverse_sleep", held, code, rail, sleep_cycles)
+
+    reads = ([("checkerboard", "before", word, value) for word, value in written]
+             + [("checkerboard", "after", word, value) for word, value in slept]
+             + [("inverse", "after", word, value) for word, value in last])
+    phases = {"checkerboard": ("before", "after"), "inverse": ("after",)}
+    first_write = sleep_cycles + 1
+    figures = {
+        "bits_ok": pattern.bits_ok(expected, reads, WORDS, BITS, phases),
+        "wden_after_wwl_ps": min(wden_after_wwl(time, signals, level),
+                                 wden_after_wwl(sleep_time, sleep_signals, level, first_write)) * 1e12,
+        "vvss_peak_mv": max(float(signals["v(vvss)"][time >= rise(0)].max()),
+                            float(sleep_signals["v(vvss)"][sleep_time >= rise(first_write)].max())) * 1e3,
+        "rail_drift_mv": max([first_drift, last_drift], key=abs) * 1e3,
+        "transient_retries": len(RETRIED),
+        "words_wrong": sum(1 for name, _, word, value in reads if value != expected[name][word]),
+        "words_written_wrong": sum(1 for word, value in zip(expected["inverse"], held) if word != value),
+    }
     return figures, reads, expected
 
 
-def simulate(title, where, pins, stop, saved, extra=(), uic=False):
-    """A whole-macro transient. Where ngspice still stops with 'timestep too small', it is run once more at
-    reltol=1e-4, at about twice the run time, and says so in the bench's log."""
+def simulate(title, where, pins, stop, saved, extra=(), uic=False, after=(), kept=(), cap=1e-9):
+    """A whole-macro transient, returning the values that it prints. Where ngspice still stops with
+    'timestep too small', it is run once more at reltol=1e-4, at about twice the run time, and says so in the
+    bench's log."""
     try:
-        spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic)), where, "tran")
+        values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, after=after, kept=kept, cap=cap)), where, "tran")
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"{title}: the first run stopped on its time step, so it runs again at reltol=1e-4")
         RETRIED.append(title)
-        spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True)), where, "tran")
+        values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True, after=after, kept=kept, cap=cap)), where, "tran")
+    return values
 
 
 def run(name, pins, stop, saved, extra=(), uic=False):
@@ -264,8 +312,9 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
             "rail_drift_mv": drift * 1e3}
 
 
-def active_power(cycles=20):
-    """Both ports every cycle on alternating addresses and data, then one write-only cycle in which Q must hold."""
+def active_power(cycles=8):
+    """Both ports every cycle on alternating addresses and data, then one write-only cycle in which Q must hold.
+    The data and addresses repeat every four cycles, so eight cycles average two whole periods."""
     pins = stimulus.Pins(INPUTS)
     pins.set("REP_D", 0, 1)
     words = {5: 0x5555, 10: 0xAAAA}

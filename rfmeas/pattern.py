@@ -20,8 +20,14 @@ def checked_word(value, bits):
     return int(value)
 
 
-def bits_ok(expected, reads, words=16, bits=16):
-    """Bits read correctly in both phases, counted once per (pattern, word, bit)."""
+def bits_ok(expected, reads, words=16, bits=16, phases=None):
+    """Bits read correctly in every phase that their pattern needs (both, unless phases names fewer for a
+    pattern), counted once per (pattern, word, bit). A wrong read in any phase loses the bit."""
+    needed = {name: set(PHASES) for name in expected}
+    for name, named in (phases or {}).items():
+        if name not in expected or not named or not set(named) <= set(PHASES):
+            raise ValueError(f"phases {named!r} for pattern {name!r} are not valid")
+        needed[name] = set(named)
     for name, pattern in expected.items():
         if len(pattern) != words:
             raise ValueError(f"pattern {name} has {len(pattern)} words, expected {words}")
@@ -29,7 +35,7 @@ def bits_ok(expected, reads, words=16, bits=16):
             checked_word(word, bits)
 
     # tally every read
-    phases = {}
+    tally = {}
     wrong = set()
     for name, phase, word, value in reads:
         if name not in expected:
@@ -44,8 +50,8 @@ def bits_ok(expected, reads, words=16, bits=16):
         # An unresolved read is wrong in every bit, whatever was written.
         for bit in range(bits):
             key = (name, int(word), bit)
-            phases.setdefault(key, set()).add(phase)
+            tally.setdefault(key, set()).add(phase)
             if value is None or (value >> bit) & 1 != (expected[name][word] >> bit) & 1:
                 wrong.add(key)
 
-    return sum(1 for key, seen in phases.items() if len(seen) == len(PHASES) and key not in wrong)
+    return sum(1 for key, seen in tally.items() if needed[key[0]] <= seen and key not in wrong)

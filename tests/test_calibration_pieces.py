@@ -80,3 +80,39 @@ def test_logic_value(level, value):
 def test_logic_value_refuses_nan():
     with pytest.raises(ValueError):
         waveform.logic_value(float("nan"), 1.2)
+
+
+# FOOTER SUMMED FROM ITS BITS
+
+def footer_units_of(per_bit, off):
+    """Units whose bit b adds per_bit[b] amperes per volt over code 0's current."""
+    units = {0: (VOLTS, off * VOLTS)}
+    for bit, slope in enumerate(per_bit):
+        units[1 << bit] = (VOLTS, (off + slope) * VOLTS)
+    return units
+
+
+def test_footer_sum_adds_each_set_bit_once():
+    units = footer_units_of([1e-9 * 2 ** bit for bit in range(8)], 3e-11)
+    volts, sunk = bench.footer_sum(units, 0b101)
+    assert sunk[-1] == pytest.approx((3e-11 + 1e-9 + 4e-9) * 1.2, rel=1e-9)
+    assert bench.footer_sum(units, 0)[1][-1] == pytest.approx(3e-11 * 1.2, rel=1e-9)
+
+
+def test_footer_sum_knows_which_bit_is_which():
+    units = footer_units_of([1e-9, 7e-9] + [0.0] * 6, 0.0)
+    assert bench.footer_sum(units, 0b01)[1][-1] == pytest.approx(1.2e-9, rel=1e-9)
+    assert bench.footer_sum(units, 0b10)[1][-1] == pytest.approx(8.4e-9, rel=1e-9)
+
+
+def test_footer_sum_of_every_bit_matches_the_strongest_code():
+    per_bit = [1e-9 * 2 ** bit for bit in range(8)]
+    units = footer_units_of(per_bit, 5e-11)
+    assert bench.footer_sum(units, 255)[1][-1] == pytest.approx((5e-11 + sum(per_bit)) * 1.2, rel=1e-9)
+
+
+def test_footer_sum_without_a_bit_fails():
+    units = footer_units_of([1e-9] * 8, 0.0)
+    del units[1 << 6]
+    with pytest.raises(KeyError):
+        bench.footer_sum(units, 0b1000000)

@@ -118,3 +118,31 @@ def test_garbled_expected_raises():
         bits_ok({"checkerboard": BOARD[:15]}, [])
     with pytest.raises(ValueError):
         bits_ok({"checkerboard": BOARD[:15] + [0x10000]}, [])
+
+
+# PHASES NAMED PER PATTERN
+
+AFTER_ONLY = {"checkerboard": ("before", "after"), "inverse": ("after",)}
+
+
+def test_inverse_read_after_the_sleep_alone_counts():
+    reads = [read for read in all_reads() if not (read[0] == "inverse" and read[1] == "before")]
+    assert bits_ok(EXPECTED, reads, phases=AFTER_ONLY) == 512
+    assert bits_ok(EXPECTED, reads) == 256
+
+
+def test_inverse_before_its_sleep_alone_counts_nothing():
+    reads = [read for read in all_reads() if not (read[0] == "inverse" and read[1] == "after")]
+    assert bits_ok(EXPECTED, reads, phases=AFTER_ONLY) == 256
+
+
+def test_wrong_read_in_a_phase_not_needed_still_loses_the_bit():
+    reads = [read for read in all_reads() if not (read[0] == "inverse" and read[1] == "before" and read[2] == 3)]
+    reads.append(("inverse", "before", 3, inverse(BOARD)[3] ^ 0x0100))
+    assert bits_ok(EXPECTED, reads, phases=AFTER_ONLY) == 511
+
+
+@pytest.mark.parametrize("phases", [{"inverse": ()}, {"inverse": ("during",)}, {"other": ("after",)}])
+def test_phases_not_valid(phases):
+    with pytest.raises(ValueError):
+        bits_ok(EXPECTED, all_reads(), phases=phases)

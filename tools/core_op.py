@@ -1,44 +1,141 @@
 """The settled sleep rail of the whole sleeping core against the rail composed from one column and the footer."""
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from rfmeas import bench, calibrate, macro, pattern, spice, stimulus, trim, waveform  # noqa: E402
 
-SETTLE = {"tt": 3e-3, "ss": 30e-3, "ff": 1e-3, "sf": 30e-3, "fs": 3e-3}
+SETTLE = {"tt": 10e-3, "ss": 200e-3, "ff": 5e-3, "sf": 100e-3, "fs": 10e-3}
+REPLICA = ["q", "qb", "xdum0.q", "xdum0.qb", "xdum1.q", "xdum1.qb"]
+REPLICA_START = REPLICA + ["vddr", "hm1"]
 
 
-def whole_core_rail(words, code, rail, settle, name):
+def cpu_seconds():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def stored_pairs(words):
+    """(high, low) node names of every array bit in its written state."""
+    pairs = []
+    for row, word in enumerate(words):
+        for column in range(16):
+            high, low = ("q", "qb") if word >> column & 1 else ("qb", "q")
+            pairs.append(tuple(bench.cell_node(column, row, side, "xcore.") for side in (high, low)))
+    return pairs
+
+
+def replica_start(rail, name, ramp=30e-3):
+    """The replica's nodes as a trial leaves them before wake: written 1, its rail raised from VSS to rail over
+    30 ms.
+
+    bench.replica_state settles the replica from guessed node voltages on a rail held from time 0, and at ss a
+    rail 1.1 mV below the loss rail it handed over a replica that had already lost its 1. The trial's own
+    sleep is the state the calibration judged, so the whole core starts from it.
+    """
+    level = bench.vdd()
+    lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0",
+             f"Vwe WE_SRC 0 PWL(0 0 1n 0 1.05n {level} 4n {level} 4.05n 0)", f"Vd D_SRC 0 {level}", "Ven EN_SRC 0 0",
+             f"Vforce VVSS 0 PWL(0 0 10n 0 {ramp:.15g} {rail:.4f})",
+             "Xbuf_we REP_WE WE_SRC VDD VSS sg13g2_buf_1", "Xbuf_d REP_D D_SRC VDD VSS sg13g2_buf_1",
+             "Xbuf_en DET_EN EN_SRC VDD VSS sg13g2_buf_1",
+             "XREP DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS rf_replica",
+             ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {ramp:.15g}"]
+    lines += [f"let node{index} = v(xrep.{node})[length(time) - 1]" for index, node in enumerate(REPLICA_START)]
+    lines += ["print " + " ".join(f"node{index}" for index in range(len(REPLICA_START))), ".endc"]
+    values, _ = spice.run(bench.deck("rf16x16 replica written and asleep", lines), bench.folder() / name, "tran")
+    return dict(zip(REPLICA_START, spice.finite(values, *(f"node{index}" for index in range(len(REPLICA_START))))))
+
+
+def start_states(words, level, rail, replica_rail, name):
+    """Initial conditions of the array storing words (low sides on the rail), the replica as its trial leaves
+    it on replica_rail, and the rail."""
+    nodes = []
+    for high, low in stored_pairs(words):
+        nodes += [f"v({high})={level}", f"v({low})={rail:.4f}"]
+    replica = replica_start(replica_rail, f"replica_{name}")
+    # The dummies are never written, and the trial's operating point leaves both storing 1. They start as
+    # the composed rail has them (xdum0 storing 1, xdum1 storing 0), because a cell's push depends on its state.
+    replica |= {"xdum0.q": level, "xdum0.qb": rail, "xdum1.q": rail, "xdum1.qb": level}
+    nodes += [f"v(xcore.xrep.{node})={volts:.4f}" for node, volts in replica.items()]
+    nodes.append(f"v(vvss)={rail:.4f}")
+    return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)], replica
+
+
+def whole_core_rail(words, code, rail, replica_rail, settle, name):
     """Rail of the whole rf_core asleep at a code, the clock stopped, after settle from the composed rail.
 
     The run starts from an operating point with the array storing words (low sides on the composed rail), the
-    replica as it settles there and the sleep path held, and then runs for about three rail time constants
-    with steps that grow to a tenth of that. Returns the rail at the end and the number of array bits still
-    in their written state.
+    replica holding its written 1 (as its trial leaves it on replica_rail) and the sleep path held, and then
+    runs for several rail time constants with steps that grow to a tenth of settle. A run that stops on its
+    time step is repeated at reltol=1e-4, as the whole-macro transients are, and then with its steps paced.
     """
+    attempts = [(5e-4, False), (1e-4, False), (5e-4, True)]
+    for number, (reltol, paced) in enumerate(attempts):
+        try:
+            return core_run(words, code, rail, replica_rail, settle, name, reltol, paced)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or number == len(attempts) - 1:
+                raise
+            print(f"  code {code}: stopped on its time step at reltol={reltol:g}{', paced' if paced else ''}, run again",
+                  flush=True)
+
+
+def core_run(words, code, rail, replica_rail, settle, name, reltol, paced):
     level = bench.vdd()
     pins = stimulus.Pins(macro.INPUTS)
     pins.set_bus("CODE", trim.BITS, 0, code)
     pins.set("SLEEP", 0, 1)
     pins.set("REP_D", 0, 1)
-    extra = bench.cell_states(words, level, rail, prefix="xcore.", tag=name) + [f".ic v(vvss)={rail:.4f}"]
+    extra, replica_at_start = start_states(words, level, rail, replica_rail, name)
     extra += macro.asleep(code, level)
+    if paced:
+        # At sf the replica's 1 folded over inside one 16 us step and Newton then failed at every shorter
+        # step, at both tolerances and from an ideal supply too. A source with a corner every settle/50000
+        # over the first hundredth of settle (2 us over 1 ms at sf) caps the step where the replica may fold.
+        corners = " ".join(f"{index * settle / 50000:.6g} {1e-3 * (index % 2):g}" for index in range(501))
+        extra += [f"Vpace PACE 0 PWL({corners})", "Rpace PACE 0 1k"]
     lines = bench.supplies(level) + pins.lines(level, buffered=lambda pin: pin) + macro.core_lines() + extra
-    lines += [".option method=gear reltol=5e-4", ".control", "set num_threads=1",
+
+    # No uic: every node without a condition would start at 0 V, VDD behind its 0.5 ohm feed included, and
+    # the first time point failed there. The operating point holds every condition instead.
+    pairs = stored_pairs(words)
+    saved = ["v(vvss)"] + [f"v(xcore.xrep.{node})" for node in REPLICA] + [f"v({node})" for pair in pairs for node in pair]
+    lines += [f".option method=gear klu reltol={reltol:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              *(f"save {' '.join(saved[index:index + 16])}" for index in range(0, len(saved), 16)),
               f"tran {settle / 1000:.4g} {settle:.4g} 0 {settle / 10:.4g}",
-              f"meas tran rail_v find v(vvss) at={settle:.4g}", "let held = 0"]
-    for row, word in enumerate(words):
-        for column in range(16):
-            high, low = ("q", "qb") if word >> column & 1 else ("qb", "q")
-            high, low = (bench.cell_node(column, row, side, "xcore.") for side in (high, low))
-            lines.append(f"let held = held + (v({high})[length(time) - 1] gt v({low})[length(time) - 1])")
-    lines += ["print held", ".endc"]
-    values, _ = spice.run(bench.deck(f"rf16x16 whole core asleep at code {code}", lines), bench.folder() / name, "tran", minutes=60)
-    rail_v, held = spice.finite(values, "rail_v", "held")
-    return rail_v, int(held)
+              "let last = length(time) - 1", "let stop_time = time[last]",
+              "let rail_start = v(vvss)[0]", "let rail_end = v(vvss)[last]",
+              f"meas tran rail_half find v(vvss) at={settle / 2:.4g}", "let held = 0"]
+    for high, low in pairs:
+        lines.append(f"let held = held + (v({high})[last] gt v({low})[last])")
+    replica = [f"replica{index}" for index in range(len(REPLICA))]
+    lines += [f"let {vector} = v(xcore.xrep.{node})[last]" for vector, node in zip(replica, REPLICA)]
+    lines += ["wrdata rail.txt v(vvss) v(xcore.xrep.q) v(xcore.xrep.qb)",
+              "print stop_time rail_start rail_half rail_end held " + " ".join(replica), ".endc"]
+
+    where = bench.folder() / name
+    values, _ = spice.run(bench.deck(f"rf16x16 whole core asleep at code {code}", lines), where, "tran", minutes=120)
+    stop_time, start, half, end, held = spice.finite(values, "stop_time", "rail_start", "rail_half", "rail_end", "held")
+    if stop_time < settle * 0.999:
+        raise spice.SimulationError(f"the run in {name} stopped at {stop_time:.4g} s")
+
+    # where the replica lost its 1, if it did
+    time, signals = waveform.read_wrdata(where / "rail.txt", ["v(vvss)", "v(xcore.xrep.q)", "v(xcore.xrep.qb)"])
+    lost = np.flatnonzero(signals["v(xcore.xrep.q)"] < signals["v(xcore.xrep.qb)"])
+    flip = None
+    if replica_at_start["q"] > replica_at_start["qb"] and len(lost):
+        before = signals["v(vvss)"][:lost[0] + 1]
+        flip = {"time": float(time[lost[0]]), "rail": float(signals["v(vvss)"][lost[0]]), "peak": float(before.max())}
+    state = dict(zip(REPLICA, spice.finite(values, *replica)))
+    return {"start": start, "half": half, "end": end, "held": int(held), "replica": state,
+            "replica_start": int(replica_at_start["q"] > replica_at_start["qb"]), "flip": flip, "paced": paced}
 
 
 def main():
@@ -51,16 +148,44 @@ def main():
     bench.folder = lambda: ROOT / "build/core_op" / args.corner
     words = pattern.checkerboard()
     level = bench.vdd()
+
+    # CALIBRATION SEARCH
     found = calibrate.search(words)
-    print(f"{args.corner}: calibrated code {found['code']}, loss rail {found['loss_rail']:.4f} V")
+    loss = found["loss_rail"]
+    print(f"{args.corner}: calibrated code {found['code']}, loss rail {loss:.4f} V, trials "
+          + ", ".join(f"{code}:{int(held)}" for code, held in found["trials"]) + f" ({cpu_seconds():.0f} CPU-s)", flush=True)
+
+    # WHOLE CORE AT THE CODE AND ONE WEAKER
+    failed = []
     for code in (found["code"], found["code"] - 1):
-        composed = calibrate.rail_at(found, code)
-        whole, held = whole_core_rail(words, code, composed, SETTLE[args.corner], f"core_code{code}")
-        det = bench.replica_after_sleep(whole, f"trial_whole_code{code}")
-        print(f"  code {code}: composed rail {composed:.4f} V, whole core {whole:.4f} V "
-              f"(difference {1e3 * (whole - composed):+.1f} mV), array bits held {held} of 256, "
-              f"replica after a sleep on the whole-core rail reads {waveform.logic_value(det, level)}")
+        if code < 0:
+            continue
+        before = cpu_seconds()
+        try:
+            composed = calibrate.rail_at(found, code)
+            # The replica starts from its trial at the calibrated code, where it holds, so that at the weaker
+            # code it begins with its written 1 too and the whole core decides whether it keeps it.
+            core = whole_core_rail(words, code, composed, found["rail"], SETTLE[args.corner], f"core_code{code}")
+            det = bench.replica_after_sleep(core["end"], f"trial_whole_code{code}")
+        except (spice.SimulationError, ValueError, OSError) as error:
+            print(f"  code {code}: failed: {error}", flush=True)
+            failed.append(code)
+            continue
+        replica = core["replica"]
+        dummies = replica["xdum0.q"] > replica["xdum0.qb"] and replica["xdum1.qb"] > replica["xdum1.q"]
+        flip = core["flip"]
+        lost = "" if flip is None else (f", lost its 1 at {1e3 * flip['time']:.3g} ms on a rail of {flip['rail']:.4f} V "
+                                        f"(peak {flip['peak']:.4f} V before)")
+        print(f"  code {code}: composed rail {composed:.4f} V, whole core {core['end']:.4f} V "
+              f"(difference {1e3 * (core['end'] - composed):+.1f} mV, {1e3 * (core['end'] - core['half']):+.2f} mV "
+              f"over the second half, {core['start']:.4f} V at the start), array bits held {core['held']} of 256, "
+              f"replica in the core {core['replica_start']} at the start and {int(replica['q'] > replica['qb'])} at the end{lost}, "
+              f"dummies {'held' if dummies else 'LOST'}, whole-core rail {'below' if core['end'] < loss else 'above'} the loss rail, "
+              f"replica after a sleep on the whole-core rail reads {waveform.logic_value(det, level)} "
+              f"({'paced, ' if core['paced'] else ''}{cpu_seconds() - before:.0f} CPU-s)", flush=True)
+    print(f"{args.corner}: {cpu_seconds():.0f} CPU-s in all")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

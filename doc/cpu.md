@@ -35,9 +35,19 @@ In that run the checkerboard at tt, ss, ff and sf stopped after its write-and-re
 
 ## Where the time goes
 
-The whole-macro transients dominate. One write-and-read transient of the checkerboard (175 ns, about 4,300 PSP devices with the bench's buffers and load flops) spends about 85% of its time loading the devices, at about 30 ms an iteration. A time point takes five to six Newton iterations, and about a fifth of the points are rejected on truncation error. The matrix solution is the rest.
+The whole-macro transients dominate. One write-and-read transient of the checkerboard (175 ns, about 4,300 PSP devices with the bench's buffers and load flops) spends about 85% of its time loading the devices, at about 50 ms an iteration on the extracted column (25,370 equations, since every PSP device brings internal nodes of its own). A time point takes about five Newton iterations, and about a fifth of the points are rejected on truncation error. The matrix solution is the rest. Reading the netlist takes another 29 s a run, most of it in expanding the kit's device subcircuits, and an operating point with the sleep path held about 50 s (run with `rusage all` on the decks of the tt checkerboard).
 
-A checkerboard corner needs 64 reads (both patterns, before and after the sleep), so about 66 clock cycles of the whole macro, whatever the order of the runs. The sleep itself is cheap, because the clock is stopped.
+Most of a cycle's points fall in the 1.5 ns after each clock edge, where the clock, every input buffer, the latches, decoders and sixteen columns switch together. The sleep with the clock stopped is cheap.
+
+The checkerboard writes each pattern over its inverse and reads it, and sleeps and reads each pattern. Its three runs take 50 cycles of the whole macro:
+
+| Run | Starts | Cycles | Does |
+|---|---|---|---|
+| checkerboard_active | awake, inverse stored (uic) | 17 | writes the checkerboard, each word read a cycle after it is written |
+| checkerboard_sleep | asleep on the settled rail, checkerboard stored | 30 asleep, then 17 | reads every word, and writes the inverse into each row a cycle after it is read |
+| inverse_sleep | asleep on the settled rail, holding what the run before left in the array | 30 asleep, then 16 | reads every word |
+
+The first two runs are independent and run side by side, and the third starts from the words that ngspice reads from the array's stored nodes at the end of the second, so the inverse is written, slept and read in one chain. Before this the two patterns each took a write-and-read run and a sleep-and-read run, 66 cycles.
 
 ## Solver options on one deck
 
@@ -62,12 +72,20 @@ The whole 175 ns transient at gear and reltol 5e-4 ran to the end at tt, ss and 
 
 ## Calibration search
 
-A search took about 60 CPU-s at tt with six bits. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one slow ramp of the rail (about 3 s), which also avoids the operating points' wrong states (doc/failures.md). A trial in 200 steps took a third of the time but flipped the replica about 40 mV early at tt, so the trials keep their 2,000 steps. With eight bits a search makes nine trials, and it takes about 70 CPU-s at tt.
+A search took about 60 CPU-s at tt with six bits. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one slow ramp of the rail (about 3 s), which also avoids the operating points' wrong states (doc/failures.md). A trial in 200 steps took a third of the time but flipped the replica about 40 mV early at tt, so the trials keep their 2,000 steps. With eight bits a search makes nine trials.
+
+The footer's current was then a DC sweep of rf_footdrv and sixteen slices at every trial code, 4.4 s each, of which 3.1 s went into reading the netlist. The clamp groups join the forced rail to VSS in parallel with their gates at the rails, so the current at any code is the current at code 0 plus what each set bit adds alone. One ngspice run now sweeps code 0 and each bit alone, with the code sources altered between sweeps, and the search sums them. The rail at the calibrated code is then taken once more from a sweep of the footer at that very code, and the search fails if the two disagree by more than 1 mV. The check step repeats the last code that held, whose trial deck is the same one, so its verdict is reused. A search now takes 53 CPU-s at tt (schematic, development run).
 
 ## Attempts at the budget
 
 1. The bench set: macro_typical folded into the checkerboard, which now runs once at tt with the long sleep, and time-step stops cured so that no transient runs twice. This removed a whole-macro corner and the reruns at ss and sf.
 2. The solver: every option above on one deck. Only KLU saves time without changing the result (about a quarter of a whole-macro transient). Looser tolerances save up to 40% but stop on their time step.
 3. The calibration: one ramp for the array's current instead of 21 operating points. The eight-bit search needs nine trials instead of seven, so a search costs about the same as before.
+4. The runs themselves, after measuring where each CPU-second goes:
+   - The checkerboard takes 50 cycles of the whole macro instead of 66, as in the table above. At tt it took 37.0 CPU-min (`signoff sim ... checkerboard --corner tt`, extracted column), against 44.3 for the 66-cycle bench, with 512 bits correct and the same write release (333.5 ps) and rail drift (0.011 mV).
+   - Runs that start asleep cap the step at 5 ns instead of 1 ns, which took the 305 ns of sleep and wake in the inverse run at tt from 813 to 338 iterations (28 CPU-s) with the same rail to 0.1 uV.
+   - The calibration sums the footer from one run, as above, and reuses the check step's trial: 53 CPU-s a search instead of about 75.
+   - active_power averages two periods of its four-cycle pattern (8 cycles) instead of 20 cycles: 237.5 uW against 237, 6.8 CPU-min against 15.7.
+   - Options that change the time points were measured on the first 45 ns of the write-and-read deck at reltol 5e-4. trtol 12 saved 13% of the iterations and moved Q and WDEN crossings by 5 to 13 ps, trtol 20 saved 23% and moved them by up to 33 ps. vntol 1e-5, abstol 1e-10 and rshunt 1e12 left the iterations within 2%. None was taken, because the crossings that the rows judge moved by more than the savings justify.
 
-A checkerboard corner needs 66 cycles of the whole macro whatever the order of its runs, and at about 25 CPU-s a cycle with KLU that is near 30 CPU-min before the operating points of the two sleep runs. Five corners alone are therefore near the whole budget. The remaining levers are fewer devices in the bench (its 17 load flops and 52 input buffers are about 15% of the devices) and a cheaper hold_margin search per mismatch sample. Neither is taken yet.
+After attempt 4 a checkerboard corner still needs 50 cycles at about 40 CPU-s a cycle, near 35 CPU-min with its calibration and two operating points, so the five corners alone take about 175 CPU-min, more than the whole budget. Meeting the budget needs about 2.5 times less CPU for the same whole-macro rows than this bench set and ngspice give. The budget stays in `signoff/pending` with these four attempts.

@@ -91,3 +91,24 @@ The checkerboard's sleep runs and the wake bench started from initial conditions
 ## The log check stopped sleep runs that had recovered
 
 Once the sleep runs took their operating point on the extracted column, ngspice warned of a singular matrix at an internal gate node in its first Newton steps and then finished the operating point by gmin stepping and the transient to its end. The log check read the warning as a failure, so the checkerboard at tt, ss, ff and sf and the wake bench at ss gave no figures in the clean-clone run. Fix: a singular matrix alone no longer fails a run. A run that does not recover still fails on the time-step stop, the aborted analysis, the failed source stepping or the transient fallback of the operating point (tests/test_spice_log.py).
+
+## The stored words of a sleep run could not be read back
+
+The checkerboard's second sleep run now starts from the words that the array holds at the end of the first, which ngspice prints from the last time point of every cell's stored nodes. The first try stopped with "RHS invalid" after the whole run, because the run saved only the nodes that the bench writes out, so the cell nodes had no vectors. Fix: the run saves both stored nodes of every cell as well (tests/test_stored_words.py checks that every node read is saved).
+
+## The whole-core rail run stopped at its first time point
+
+The first version of tools/core_op.py started the whole sleeping core with uic. Every node without an initial condition started at 0 V, VDD behind its 0.5 ohm feed among them, and ngspice stopped with "Timestep too small; initial timepoint: trouble with node vdd" at tt. Fix: the run takes its operating point with every initial condition held, the sleep path included (macro.asleep), and then runs a long transient with the clock stopped.
+
+The first results showed two more faults in the starting state. bench.replica_state settles the replica from guessed node voltages on a rail held from time 0, and at ss, 1.1 mV below the loss rail, it handed over a replica that had already lost its 1. The never-written dummies came out of the trial's operating point both storing 1. The script now starts the replica as its trial leaves it at the calibrated code, and the dummies as the composed rail has them. bench.replica_state itself is unchanged, so the sleep runs that take their start from bench.cell_states can still begin with the replica at 0 at ss.
+
+At sf, code 34 stopped on its time step at reltol=5e-4 and 1e-4 when the replica folded over inside one 16 us step. The script's last attempt adds a source with a corner every 2 us over the first millisecond, which caps the step there, and the run then reached its end.
+
+## The composed sleep rail missed the whole core by up to 24 mV
+
+The whole sleeping core settles 11.5 mV (tt) and 15.9 mV (ss) above the composed rail at the calibrated code, and its replica loses its written 1 there at tt, ss and sf (doc/sizing.md, `tools/core_op.py` on the schematic). There are two causes.
+
+- The cell is not symmetric in sleep. The read device's gate hangs on QB only, so a cell storing 1 has that gate on the rail, and its gate current takes about 0.3 pA out of the rail at tt. One column held at 0.645 V pushes 8.24 pA storing ones and 13.14 pA storing zeros at tt (0.54 and 0.66 pA at ss, 25.6 and 26.0 pA at sf). In a scratch copy of the cell with that gate on VSS, both states push 13.13 pA. The composed rail takes the column storing ones, the state that pushes least, so for the checkerboard the array pushes 39 pA more at tt than composed, which alone raises the rail by about 10 mV (4.5 mV at ss, 2 mV at sf, from the composed curves).
+- The calibrated rails lie only 1.1 to 1.8 mV below the loss rail at tt, ss and sf, so that rise takes the rail past it and the replica folds over. Its push depends on its state too, so the rail then moves again by 4 to 13 mV, up at tt and ss and down at sf, ff and fs. A trial on the settled rail cannot see a fold that happened on the way, and at sf the replica alone reads 1 on a rail where it has lost its 1 in the core.
+
+Fix: the calibration now takes the array's current for the stored words, one column for each column pattern weighted by the number of columns that store it (two columns of eight for the checkerboard), in the rail ramp and in sleep_leakage's operating points alike. The calibrated codes moved from 5 to 7 at tt and from 48 to 54 at ss (schematic), and the whole core then settles within 3.5 mV of the composed rail at tt, ff and fs with the replica held at the calibrated code (doc/sizing.md). At ss and sf the rail still rises 5.3 and 2.1 mV above the composed value, past loss rails 0.4 and 0.5 mV above it, and the replica folds over in the core at the calibrated code, so the core would settle at a stronger code than the search. That is listed in signoff/pending. The trial still sleeps the replica on a rail that its own state does not move.

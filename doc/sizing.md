@@ -80,3 +80,36 @@ At ff 85 C the sleeping array and replica draw 125.5 nA at the calibrated rail a
 ## Mismatch
 
 The replica's mismatch moves its loss rail with a sigma of about 39 mV at tt. At the top of the range the rail at code 255 is 0.207 V at tt, far below the nominal loss rail, so no sample raises CAL_ERR. At the bottom, code 0 leaves the rail at 0.720 V, 73 mV (1.9 sigma) above the nominal loss rail. That rail is set by what the array pushes against the off leakage of the active path, the deselected groups and the cells' own paths to VSS, not by the clamp, so a replica that fails more than 73 mV late would still calibrate to code 0 and raise CAL_FLOOR. The 30 seeded samples of the hold_margin row are judged by the rows ``mismatch_no_cal_floor`` and ``mismatch_no_cal_err`` in every CI run.
+
+## Whole sleeping core
+
+The calibration composes the settled rail from the sleeping array (one column for each column pattern of the stored words, weighted by its count), the replica and the footer's DC current. We checked that rail against the whole sleeping rf_core (16 columns holding the checkerboard, decoders, control, outputs, footer and replica, clock stopped) at the calibrated code and one code weaker:
+
+```
+python3 tools/core_op.py tt      # and ss, ff, sf, fs; decks in build/core_op/CORNER
+```
+
+The script runs the calibration search and then, at each of the two codes, starts the whole core from an operating point with the stored nodes, the rail (on the composed value), the sleep path and the replica held. The replica starts as its trial at the calibrated code leaves it, holding its written 1. The transient then runs for 10 ms (tt, fs), 5 ms (ff), 100 ms (sf) or 200 ms (ss), and the rail moved by at most 0.1 mV over the second half of any run. The stored count and the replica's state are read at the end, and the replica trial (`bench.replica_after_sleep`) is run again on the whole-core rail. All figures are from the schematic, with the kit's corner models and no mismatch, on the revision that takes the array's current for the stored words.
+
+| Corner | Code | Composed rail (V) | Whole-core rail (V) | Difference (mV) | Bits held | Replica in the core | Trial on the whole-core rail |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 0.6416 | 0.6449 | +3.3 | 256 | held | 1 |
+| tt | 6 | 0.6474 | 0.6402 | -7.3 | 256 | lost at 0.13 ms | 1 |
+| ss | 54 | 0.4949 | 0.5016 | +6.7 | 256 | lost at 4.1 ms | 1 |
+| ss | 53 | 0.4957 | 0.5030 | +7.3 | 256 | lost at 4.1 ms | 1 |
+| ff | 25 | 0.7374 | 0.7372 | -0.1 | 256 | held | 1 |
+| ff | 24 | 0.7430 | 0.7336 | -9.3 | 256 | lost at 0.6 us | 1 |
+| sf | 34 | 0.5127 | 0.5025 | -10.2 | 256 | lost at 0.25 ms | 1 |
+| sf | 33 | 0.5148 | 0.5076 | -7.2 | 256 | lost at 0.07 ms | 0 |
+| fs | 3 | 0.5165 | 0.5165 | 0.0 | 256 | held | 1 |
+| fs | 2 | 0.5249 | 0.5214 | -3.5 | 256 | lost at 0.04 ms | 1 |
+
+The loss rails are 0.6469, 0.4953, 0.7404, 0.5132 and 0.5235 V at tt, ss, ff, sf and fs.
+
+The array kept all 256 bits in every run. At tt, ff and fs the core agrees with the search: the replica holds at the calibrated code, with the whole-core rail within 3.3 mV of the composed one, and folds over one code weaker. A replica that folds over changes its own push, so the rail then settles up to 9.3 mV lower, and a trial on that final rail reads 1 again. The fold in the core is therefore the verdict that counts, not the trial on the final rail.
+
+At ss and sf the replica folds over in the core at the calibrated code too. With the replica still holding, the whole-core rail rises 5.3 mV (ss) and 2.1 mV (sf) above the composed one, while the composed rail lies only 0.4 and 0.5 mV below the loss rail. A state machine on this core would settle one or more codes stronger than the transistor search there. The rail at sf ends 10.2 mV below the composed one after the fold, just outside 10 mV. Both stand in `signoff/pending`.
+
+The first run of this check, on the composition from one column storing ones, found the whole core up to 24 mV above the composed rail, because a cell pushes more into the rail storing 0 than storing 1 (doc/failures.md). The calibration now takes the current for the stored words, which moved the codes from 5 to 7 at tt and from 48 to 54 at ss.
+
+At ss and ff the run at one of the two codes stopped on its time step at reltol=5e-4 and reached its end at 1e-4. The CPU time of each run of the script (search and both whole-core runs, one thread) was 241, 353, 326, 240 and 199 s at tt, ss, ff, sf and fs. The check is kept out of CI, because its 20 CPU-min would add to a budget that is already missed (doc/cpu.md).
