@@ -20,6 +20,14 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/dev/bench" / os.environ.get("RF_CORNER", "tt"))
 
 
+# Every slow sleep transient of the replica or the array integrates with Gear. With the trapezoidal rule at
+# steps of microseconds to milliseconds, the replica's stored 0 rang by up to 50 mV about the rail in a 30 ms
+# trial (mismatch sample 12 at tt), and the replica lost its 1 some 200 mV below its loss rail; the array's
+# ramp stopped on its time step at the replica's fold (sample 22). With Gear the stored 0 stays within
+# 0.1 mV of the rail in the same trial (doc/failures.md).
+GEAR = ".option method=gear"
+
+
 def print_figures(figures):
     """Each figure as 'name = value', then the CPU time of the bench and every simulation it ran."""
     for name, value in figures.items():
@@ -85,7 +93,7 @@ def replica_state(rail_volts, name="replica_state", settle=10e-3):
              f".ic v(xrep.q)={level - 0.25:.3f} v(xrep.qb)={rail_volts:.4f}",
              f".ic v(xrep.xdum0.q)={level} v(xrep.xdum0.qb)={rail_volts:.4f}",
              f".ic v(xrep.xdum1.qb)={level} v(xrep.xdum1.q)={rail_volts:.4f}",
-             ".control", "set num_threads=1", f"tran {settle / 1000:.6g} {settle:.6g}"]
+             GEAR, ".control", "set num_threads=1", f"tran {settle / 1000:.6g} {settle:.6g}"]
     nodes = ["q", "qb", "vddr", "hm1", "xdum0.q", "xdum0.qb", "xdum1.q", "xdum1.qb"]
     lines += [f"meas tran node{index} find v(xrep.{node}) at={settle:.6g}" for index, node in enumerate(nodes)]
     lines += [".endc"]
@@ -271,7 +279,8 @@ def cells_sweep(grid, name, words, settle=10e-3, ramp=1.0):
     nodes += [f"v(xrep.{node})={volts:.4f}" for node, volts in replica_state(low, f"{name}_replica").items()]
     lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
     push = " + ".join(f"{count} * -i(vcolumn{column})" for column, (_, count) in enumerate(groups))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # Below the loss rail, Gear and the trapezoidal rule gave the same push within 8e-4 of its value.
+    lines += [GEAR, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {ramp / 2000:.6g} {settle + ramp:.6g} 0 {ramp / 500:.6g}",
               f"let push = {push} - i(vreplica)"]
     lines += written_cells(groups)
@@ -299,7 +308,7 @@ def replica_loss_rail(name="replica", ramp=1.0):
     lines = [f"Vdd VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0",
              f"Vforce VVSS 0 PWL(0 0 {ramp:.6g} {level})",
              "XREP DET VSS VDD VSS VVSS VDDA VDD VSS rf_replica", f".ic v(xrep.q)={level - 0.3:.3f} v(xrep.qb)=0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             GEAR, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {ramp / 2000:.6g} {ramp:.6g}", "wrdata ramp.txt v(vvss) v(xrep.q) v(xrep.qb)", ".endc"]
     spice.run(deck("rf16x16 replica loss rail", lines), where, "ramp")
     data = np.loadtxt(where / "ramp.txt", skiprows=1)
@@ -349,11 +358,13 @@ def replica_sleep_run(rail_volts, name, ramp):
              f"Vd D_SRC 0 {level}",
              f"Ven EN_SRC 0 PWL(0 0 {wake + 5e-9:.15g} 0 {wake + 5.05e-9:.15g} {level})",
              f"Vforce VVSS 0 PWL(0 0 10n 0 {ramp:.15g} {rail_volts:.4f} {wake:.15g} {rail_volts:.4f} {wake + 1e-9:.15g} 0)",
+             # The replica comes first: ngspice draws a mismatch sample's devices in the order of the deck, and
+             # the loss-rail ramp and the array's ramp start with the replica too, so all three see one replica.
+             "XREP DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS rf_replica",
              "Xbuf_we REP_WE WE_SRC VDD VSS sg13g2_buf_1", "Xbuf_d REP_D D_SRC VDD VSS sg13g2_buf_1",
              "Xbuf_en DET_EN EN_SRC VDD VSS sg13g2_buf_1",
-             "XREP DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS rf_replica",
              "Xload DET_Q VSS DET VDD VDD VSS sg13g2_dfrbpq_1",
-             ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {stop:.15g}",
+             GEAR, ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {stop:.15g}",
              f"meas tran det_v find v(det) at={stop - 1e-9:.15g}", f"meas tran rail_v find v(vvss) at={wake - 1e-9:.15g}",
              f"meas tran q_asleep find v(xrep.q) at={wake - 1e-9:.15g}", f"meas tran qb_asleep find v(xrep.qb) at={wake - 1e-9:.15g}",
              ".endc"]

@@ -46,7 +46,7 @@ def replica_start(rail, name, ramp=30e-3):
              "Xbuf_we REP_WE WE_SRC VDD VSS sg13g2_buf_1", "Xbuf_d REP_D D_SRC VDD VSS sg13g2_buf_1",
              "Xbuf_en DET_EN EN_SRC VDD VSS sg13g2_buf_1",
              "XREP DET REP_WE REP_D DET_EN VVSS VDDA VDD VSS rf_replica",
-             ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {ramp:.15g}"]
+             bench.GEAR, ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {ramp:.15g}"]
     lines += [f"let node{index} = v(xrep.{node})[length(time) - 1]" for index, node in enumerate(REPLICA_START)]
     lines += ["print " + " ".join(f"node{index}" for index in range(len(REPLICA_START))), ".endc"]
     values, _ = spice.run(bench.deck("rf16x16 replica written and asleep", lines), bench.folder() / name, "tran")
@@ -73,7 +73,7 @@ def whole_core_rail(words, code, rail, replica_rail, settle, name):
 
     The run starts from an operating point with the array storing words (low sides on the composed rail), the
     replica holding its written 1 (as its trial leaves it on replica_rail) and the sleep path held, and then
-    runs for several rail time constants with steps that grow to a tenth of settle. A run that stops on its
+    runs for several rail time constants with steps of at most a thousandth of settle. A run that stops on its
     time step is repeated at reltol=1e-4, as the whole-macro transients are, and then with its steps paced.
     """
     attempts = [(5e-4, False), (1e-4, False), (5e-4, True)]
@@ -109,7 +109,10 @@ def core_run(words, code, rail, replica_rail, settle, name, reltol, paced):
     saved = ["v(vvss)"] + [f"v(xcore.xrep.{node})" for node in REPLICA] + [f"v({node})" for pair in pairs for node in pair]
     lines += [f".option method=gear klu reltol={reltol:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               *(f"save {' '.join(saved[index:index + 16])}" for index in range(0, len(saved), 16)),
-              f"tran {settle / 1000:.4g} {settle:.4g} 0 {settle / 10:.4g}",
+              # Steps of at most settle/1000: with steps of up to a tenth of settle, the tt run at code 6 moved
+              # the rail by 225 mV in one 11 us step when the replica folded over, and half the array flipped;
+              # capped, the same deck peaks 4 mV above its start and the array holds.
+              f"tran {settle / 1000:.4g} {settle:.4g} 0 {settle / 1000:.4g}",
               "let last = length(time) - 1", "let stop_time = time[last]",
               "let rail_start = v(vvss)[0]", "let rail_end = v(vvss)[last]",
               f"meas tran rail_half find v(vvss) at={settle / 2:.4g}", "let held = 0"]

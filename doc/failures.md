@@ -112,3 +112,13 @@ The whole sleeping core settles 11.5 mV (tt) and 15.9 mV (ss) above the composed
 - The calibrated rails lie only 1.1 to 1.8 mV below the loss rail at tt, ss and sf, so that rise takes the rail past it and the replica folds over. Its push depends on its state too, so the rail then moves again by 4 to 13 mV, up at tt and ss and down at sf, ff and fs. A trial on the settled rail cannot see a fold that happened on the way, and at sf the replica alone reads 1 on a rail where it has lost its 1 in the core.
 
 Fix: the calibration now takes the array's current for the stored words, one column for each column pattern weighted by the number of columns that store it (two columns of eight for the checkerboard), in the rail ramp and in sleep_leakage's operating points alike. The calibrated codes moved from 5 to 7 at tt and from 48 to 54 at ss (schematic), and the whole core then settles within 3.5 mV of the composed rail at tt, ff and fs with the replica held at the calibrated code (doc/sizing.md). At ss and sf the rail still rises 5.3 and 2.1 mV above the composed value, past loss rails 0.4 and 0.5 mV above it, and the replica folds over in the core at the calibrated code, so the core would settle at a stronger code than the search. That is listed in signoff/pending. The trial still sleeps the replica on a rail that its own state does not move.
+
+## The array's rail ramp stopped at the replica's fold in one mismatch sample
+
+In the clean-clone CI run of the revision that took the array's current for the stored words, hold_margin's sample 22 at tt stopped with "Timestep too small" at 0.709 s of the one-second rail ramp (rail 0.849 V, node xrep.hm1). The ramp carries the replica past the rail where it loses its 1 up to the grid's top, with trapezoidal steps of up to 2 ms, and the fold of the weak latch at that step broke the integration. Fix: the ramp integrates with Gear (next entry). The same deck of sample 22 then ran to its end, and so did the other 50 array ramps of that run (every bench and sample) when run again with Gear: below each loss rail, their currents agree with the trapezoidal ones within 8e-4 of their value (ss, at 0.49 V) and within 2e-5 at the other corners.
+
+## Replica trials lost the replica far below its loss rail
+
+With that stop mended and the trial deck reordered (below), the 30 tt samples of hold_margin (`signoff sim ... hold_margin --corner tt`, extracted column) calibrated to codes 3 to 34, and nine of them settled 25 to 203 mV below the replica's loss rail: their trials lost the replica's 1 on rails where its own slow ramp still held it. In the 30 ms trial of sample 12 at code 33, the replica's stored 0 rang about the rising rail by up to 50 mV with the trapezoidal rule at its 15 us steps, and at 0.46 V, 200 mV below the loss rail of 0.676 V, one swing flipped the cell. With Gear, the same deck keeps the stored 0 within 0.06 mV of the rail and the replica holds. The early flips of trials in 200 steps (doc/cpu.md) were probably the same ringing; that was not run again. Fix: every slow sleep deck of the replica and the array (the trials, the replica's settling, its loss-rail ramp and the array's ramp) integrates with Gear (bench.GEAR, tests/test_replica_first.py).
+
+The same samples showed a second fault. ngspice draws a mismatch sample's devices in the order of the deck, and the trial deck placed the input buffers before the replica, so within one sample the trials saw another replica than the loss-rail ramp and the array's ramp, which start with it (checked by printing the replica's delvto in each deck of sample 13). Fix: the trial deck now instantiates the replica first, and the test above checks the order in all three decks. Other decks of a sample (the footer's sweep, the SNM cell) still draw their own devices, which stand for other devices of the same part.
