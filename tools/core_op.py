@@ -74,20 +74,21 @@ def whole_core_rail(words, code, rail, replica_rail, settle, name):
     The run starts from an operating point with the array storing words (low sides on the composed rail), the
     replica holding its written 1 (as its trial leaves it on replica_rail) and the sleep path held, and then
     runs for several rail time constants with steps of at most a thousandth of settle. A run that stops on its
-    time step is repeated at reltol=1e-4, as the whole-macro transients are, and then with its steps paced.
+    time step is repeated at reltol=1e-4, as the whole-macro transients are, then with its steps paced, and
+    then paced with Gear of the first order (backward Euler).
     """
-    attempts = [(5e-4, False), (1e-4, False), (5e-4, True)]
-    for number, (reltol, paced) in enumerate(attempts):
+    attempts = [(5e-4, False, 2), (1e-4, False, 2), (5e-4, True, 2), (5e-4, True, 1)]
+    for number, (reltol, paced, order) in enumerate(attempts):
         try:
-            return core_run(words, code, rail, replica_rail, settle, name, reltol, paced)
+            return core_run(words, code, rail, replica_rail, settle, name, reltol, paced, order)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or number == len(attempts) - 1:
                 raise
-            print(f"  code {code}: stopped on its time step at reltol={reltol:g}{', paced' if paced else ''}, run again",
-                  flush=True)
+            print(f"  code {code}: stopped on its time step at reltol={reltol:g}{', paced' if paced else ''}"
+                  f"{', first order' if order == 1 else ''}, run again", flush=True)
 
 
-def core_run(words, code, rail, replica_rail, settle, name, reltol, paced):
+def core_run(words, code, rail, replica_rail, settle, name, reltol, paced, order):
     level = bench.vdd()
     pins = stimulus.Pins(macro.INPUTS)
     pins.set_bus("CODE", trim.BITS, 0, code)
@@ -107,7 +108,9 @@ def core_run(words, code, rail, replica_rail, settle, name, reltol, paced):
     # the first time point failed there. The operating point holds every condition instead.
     pairs = stored_pairs(words)
     saved = ["v(vvss)"] + [f"v(xcore.xrep.{node})" for node in REPLICA] + [f"v({node})" for pair in pairs for node in pair]
-    lines += [f".option method=gear klu reltol={reltol:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # At sf the calibrated code's run stopped where the replica folds over (0.255 ms) at both tolerances and
+    # paced; the paced deck with first-order Gear ran to its end (unpaced, first order stopped at 0.128 ms).
+    lines += [f".option method=gear maxord={order} klu reltol={reltol:g}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               *(f"save {' '.join(saved[index:index + 16])}" for index in range(0, len(saved), 16)),
               # Steps of at most settle/1000: with steps of up to a tenth of settle, the tt run at code 6 moved
               # the rail by 225 mV in one 11 us step when the replica folded over, and half the array flipped;
@@ -138,7 +141,8 @@ def core_run(words, code, rail, replica_rail, settle, name, reltol, paced):
         flip = {"time": float(time[lost[0]]), "rail": float(signals["v(vvss)"][lost[0]]), "peak": float(before.max())}
     state = dict(zip(REPLICA, spice.finite(values, *replica)))
     return {"start": start, "half": half, "end": end, "held": int(held), "replica": state,
-            "replica_start": int(replica_at_start["q"] > replica_at_start["qb"]), "flip": flip, "paced": paced}
+            "replica_start": int(replica_at_start["q"] > replica_at_start["qb"]), "flip": flip, "paced": paced,
+            "order": order}
 
 
 def main():
@@ -185,7 +189,8 @@ def main():
               f"replica in the core {core['replica_start']} at the start and {int(replica['q'] > replica['qb'])} at the end{lost}, "
               f"dummies {'held' if dummies else 'LOST'}, whole-core rail {'below' if core['end'] < loss else 'above'} the loss rail, "
               f"replica after a sleep on the whole-core rail reads {waveform.logic_value(det, level)} "
-              f"({'paced, ' if core['paced'] else ''}{cpu_seconds() - before:.0f} CPU-s)", flush=True)
+              f"({'paced, ' if core['paced'] else ''}{'first order, ' if core['order'] == 1 else ''}"
+              f"{cpu_seconds() - before:.0f} CPU-s)", flush=True)
     print(f"{args.corner}: {cpu_seconds():.0f} CPU-s in all")
     return 1 if failed else 0
 

@@ -4,34 +4,27 @@ CI may land on a machine with two cores and 120 minutes, so the whole `.ci/run` 
 
 ## The last run
 
-The clean-clone CI run of the clamp refit with the drawn column (`.ci/run` on 8 cores that were shared with other runs) took 3458 s and 404 CPU-min in all. The budget is 160 CPU-min, so CI would not finish on a two-core machine, and the budget stands in `signoff/pending`. Each bench's own CPU time in that run, from its `cpu_s` figure:
+The clean-clone CI run of revision 635711d (Gear in the slow sleep decks; `.ci/run` with an empty HOME on 8 cores, which also ran five nice'd runs of `tools/core_op.py`) took 1958 s and 230.6 CPU-min in all, and passed with every open row on the pending list. The budget is 160 CPU-min, so CI would not finish on a two-core machine (about 115 min of the 120 at two cores with nothing else running, and more once the model and the flow are added), and the budget stands in `signoff/pending`. Each bench's own CPU time in that run, from its `cpu_s` figure:
 
 | Bench | Where | CPU (min) |
 |---|---|---|
-| checkerboard | fs | 54.0 |
-| hold_margin | ff | 1.3 |
-| hold_margin | fs | 1.3 |
-| hold_margin | sf | 1.5 |
-| hold_margin | ss | 1.2 |
-| hold_margin | tt | 1.2 |
-| hold_margin | tt (30 samples) | 45.9 |
-| wake | ff | 6.1 |
-| wake | fs | 5.4 |
-| wake | sf | 6.9 |
-| wake | tt | 8.8 |
-| wake | ss | stopped, as the checkerboard |
-| active_power | tt | 15.7 |
-| read_access | ss, for the project's rows on Q | 3.1 |
-| read_access | ss at 0 C | 3.3 |
-| read_access | ss at 85 C | 3.3 |
-| replica_trim | ff | 1.5 |
-| replica_trim | fs | 1.2 |
-| replica_trim | sf | 1.9 |
-| replica_trim | ss | 1.6 |
-| replica_trim | tt | 1.4 |
-| sleep_leakage | ff | 1.4 |
+| checkerboard | tt | 30.6 |
+| checkerboard | ss | 31.4 |
+| checkerboard | ff | 29.5 |
+| checkerboard | sf | 31.4 |
+| checkerboard | fs | 28.1 |
+| hold_margin | tt, ss, ff, sf, fs | 0.9, 0.7, 0.7, 0.9, 0.8 |
+| hold_margin | tt (30 samples) | 32.0 |
+| wake | tt, ss, ff, sf, fs | 4.5, 3.8, 3.7, 4.5, 3.5 |
+| active_power | tt | 5.6 |
+| read_access | ss, for the project's rows on Q | 2.4 |
+| read_access | ss at 0 C | 2.3 |
+| read_access | ss at 85 C | 2.2 |
+| replica_trim | tt, ss, ff, sf, fs | 0.8, 0.8, 0.7, 1.0, 0.9 |
+| sleep_leakage | ff | 0.8 |
+| faults (replica_trim at five corners with the planted fault) | | 4.7 |
 
-In that run the checkerboard at tt, ss, ff and sf stopped after its write-and-read transients, when the log check took a singular-matrix warning of the sleep runs' operating point for a failure (doc/failures.md), so only fs gives its whole cost here. The faults check reruns replica_trim at every corner, and the column's configuration takes under a CPU-minute.
+The benches took 224.6 CPU-min and the faults check 4.7; pytest, the column's configuration with its DRC, LVS and extraction, and the drawing of the column took the rest. The checkerboard alone takes 151 CPU-min, two thirds of the run. The run before it, of revision ede374f, took 260.7 CPU-min and stopped in one mismatch sample (doc/failures.md). Its checkerboard corners took 32 to 36 CPU-min each on the same whole-macro decks, so CPU times between runs on this shared machine carry about 10% of spread.
 
 ## Where the time goes
 
@@ -72,7 +65,7 @@ The whole 175 ns transient at gear and reltol 5e-4 ran to the end at tt, ss and 
 
 ## Calibration search
 
-A search took about 60 CPU-s at tt with six bits. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one slow ramp of the rail (about 3 s), which also avoids the operating points' wrong states (doc/failures.md). A trial in 200 steps took a third of the time but flipped the replica about 40 mV early at tt, so the trials keep their 2,000 steps. With eight bits a search makes nine trials.
+A search took about 60 CPU-s at tt with six bits. The array's current on 21 operating points took 28 s of it and the replica trials, each a 30 ms ramp in 2,000 steps, most of the rest. The current now comes from one slow ramp of the rail (about 3 s), which also avoids the operating points' wrong states (doc/failures.md). A trial in 200 steps took a third of the time but flipped the replica about 40 mV early at tt, so the trials keep their 2,000 steps. That was with the trapezoidal rule, whose ringing also flipped trials in 2,000 steps (doc/failures.md); with Gear the shorter trial was not tried again. With eight bits a search makes nine trials.
 
 The footer's current was then a DC sweep of rf_footdrv and sixteen slices at every trial code, 4.4 s each, of which 3.1 s went into reading the netlist. The clamp groups join the forced rail to VSS in parallel with their gates at the rails, so the current at any code is the current at code 0 plus what each set bit adds alone. One ngspice run now sweeps code 0 and each bit alone, with the code sources altered between sweeps, and the search sums them. The rail at the calibrated code is then taken once more from a sweep of the footer at that very code, and the search fails if the two disagree by more than 1 mV. The check step repeats the last code that held, whose trial deck is the same one, so its verdict is reused. A search now takes 53 CPU-s at tt (schematic, development run).
 
@@ -88,4 +81,4 @@ The footer's current was then a DC sweep of rf_footdrv and sixteen slices at eve
    - active_power averages two periods of its four-cycle pattern (8 cycles) instead of 20 cycles: 237.5 uW against 237, 6.8 CPU-min against 15.7.
    - Options that change the time points were measured on the first 45 ns of the write-and-read deck at reltol 5e-4. trtol 12 saved 13% of the iterations and moved Q and WDEN crossings by 5 to 13 ps, trtol 20 saved 23% and moved them by up to 33 ps. vntol 1e-5, abstol 1e-10 and rshunt 1e12 left the iterations within 2%. None was taken, because the crossings that the rows judge moved by more than the savings justify.
 
-After attempt 4 a checkerboard corner still needs 50 cycles at about 40 CPU-s a cycle, near 35 CPU-min with its calibration and two operating points, so the five corners alone take about 175 CPU-min, more than the whole budget. Meeting the budget needs about 2.5 times less CPU for the same whole-macro rows than this bench set and ngspice give. The budget stays in `signoff/pending` with these four attempts.
+After attempt 4 a checkerboard corner still needs 50 cycles at about 35 CPU-s a cycle, about 30 CPU-min with its calibration and two operating points, so the five corners alone take about 150 CPU-min, nearly the whole budget. Meeting the budget needs about 1.45 times less CPU for the whole run (230.6 CPU-min against 160) than this bench set and ngspice give. The budget stays in `signoff/pending` with these four attempts.

@@ -122,3 +122,7 @@ In the clean-clone CI run of the revision that took the array's current for the 
 With that stop mended and the trial deck reordered (below), the 30 tt samples of hold_margin (`signoff sim ... hold_margin --corner tt`, extracted column) calibrated to codes 3 to 34, and nine of them settled 25 to 203 mV below the replica's loss rail: their trials lost the replica's 1 on rails where its own slow ramp still held it. In the 30 ms trial of sample 12 at code 33, the replica's stored 0 rang about the rising rail by up to 50 mV with the trapezoidal rule at its 15 us steps, and at 0.46 V, 200 mV below the loss rail of 0.676 V, one swing flipped the cell. With Gear, the same deck keeps the stored 0 within 0.06 mV of the rail and the replica holds. The early flips of trials in 200 steps (doc/cpu.md) were probably the same ringing; that was not run again. Fix: every slow sleep deck of the replica and the array (the trials, the replica's settling, its loss-rail ramp and the array's ramp) integrates with Gear (bench.GEAR, tests/test_replica_first.py).
 
 The same samples showed a second fault. ngspice draws a mismatch sample's devices in the order of the deck, and the trial deck placed the input buffers before the replica, so within one sample the trials saw another replica than the loss-rail ramp and the array's ramp, which start with it (checked by printing the replica's delvto in each deck of sample 13). Fix: the trial deck now instantiates the replica first, and the test above checks the order in all three decks. Other decks of a sample (the footer's sweep, the SNM cell) still draw their own devices, which stand for other devices of the same part.
+
+## The whole-core rail run flipped half the array in one step
+
+After the trials took Gear, `tools/core_op.py tt` at code 6 (schematic) ended with 128 of 256 bits held. Its transient allowed steps of up to a tenth of the settling time (1 ms at tt), and when the replica folded over, one 11 us step moved the rail by 225 mV, far past the array's own hold limit, and every cell storing 0 on that rail flipped. The real rail cannot move that fast: it is a node of tens of picofarads fed by picoamperes to nanoamperes. Fix: the whole-core transient takes steps of at most a thousandth of its settling time. The same deck then peaked 4 mV above its start and the array held all 256 bits. With the steps capped, code 34 at sf stopped on its time step where the replica folds over (0.25 ms) at reltol=5e-4, at 1e-4 and with the steps paced; paced and with Gear of the first order it ran to its end, so the script now makes that a fourth attempt (doc/sizing.md). The same deck with Gear of the first order and unpaced stopped at 0.13 ms, and paced with the second order and itl4=100 it stopped at 0.25 ms; paced with the second order, itl4=100 and gmin=1e-11 it reached its end on the same rail within 0.01 mV, but a gmin of ten times the default adds a conductance to every node, so it was not taken.
