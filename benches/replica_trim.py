@@ -23,7 +23,7 @@ def main():
             figures["fails_one_weaker"] = 1  # the rail rises past the top of the solved span
         else:
             figures["rail_one_weaker_v"] = weaker
-            if weaker >= found["loss_rail"]:
+            if weaker >= calibrate.loss_limit(found):
                 figures["fails_one_weaker"] = 1  # above the loss rail the replica's own supply has collapsed
             else:
                 det_weaker = bench.replica_after_sleep(weaker, "one_weaker")

@@ -267,10 +267,13 @@ def cells_sweep(grid, name, words, settle=10e-3, ramp=1.0):
     The array stores words (one column for each column pattern, see sleeping_columns) and the replica starts
     as it settles asleep, both on the grid's lowest rail, which is held for 10 ms and then ramped to the
     highest over one second, as the real rail rises at sleep. The cells follow their held state, and at
-    1 V/s the displacement current of the nodes that follow the rail is some femtoamperes. Operating points,
+    1 V/s the displacement current of the nodes that follow the rail is some femtoamperes. Above the rail where
+    the replica folds over in this ramp, its push is continued from below the fold (rail.holding_push). Operating points,
     with nodesets on the stored nodes or on every replica node, landed on states that draw 0.2 to 11 uA (the
     replica at tt 0.4 V, the column at ss 0.15 V), and a DC sweep carries such a state along. Returns the push
-    and the number of the 256 cells still in their written state, on the grid.
+    and the number of the 256 cells still in their written state, on the grid, the rail where the replica
+    lost its 1 in the ramp (None if it held), and the push as the ramp gave it, with the replica folded above
+    that rail.
     """
     low, high = grid[0], grid[-1]
     if len(grid) < 2 or np.any(np.diff(grid) <= 0):
@@ -284,16 +287,19 @@ def cells_sweep(grid, name, words, settle=10e-3, ramp=1.0):
               f"tran {ramp / 2000:.6g} {settle + ramp:.6g} 0 {ramp / 500:.6g}",
               f"let push = {push} - i(vreplica)"]
     lines += written_cells(groups)
-    lines += ["let held = held + 0 * push", "wrdata ramp.txt v(vvss) push held", ".endc"]
+    lines += ["let held = held + 0 * push", "wrdata ramp.txt v(vvss) push held v(xrep.q) v(xrep.qb)", ".endc"]
     where = folder() / name
     spice.run(deck("rf16x16 the sleeping array and the replica on a rising rail, clamp off", lines), where, "ramp")
     data = np.loadtxt(where / "ramp.txt", skiprows=1, ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 4 or data[-1, 0] < settle + ramp * 0.999:
+    if data.ndim != 2 or data.shape[1] != 6 or data[-1, 0] < settle + ramp * 0.999:
         raise spice.SimulationError(f"the rail ramp in {where} did not run to its end")
     rising = data[data[:, 0] >= settle]
-    rails, push, held = rising[:, 1], rising[:, 2], rising[:, 3]
+    rails, push, held, q, qb = rising[:, 1:].T
     keep = np.concatenate([[True], np.diff(rails) > 0])
-    return np.interp(grid, rails[keep], push[keep]), np.round(np.interp(grid, rails[keep], held[keep]))
+    # The trials ask whether the replica keeps its 1, so the rail is solved with the replica holding.
+    holding, fold = rail.holding_push(rails[keep], push[keep], q[keep], qb[keep])
+    return (np.interp(grid, rails[keep], holding), np.round(np.interp(grid, rails[keep], held[keep])), fold,
+            np.interp(grid, rails[keep], push[keep]))
 
 
 def replica_loss_rail(name="replica", ramp=1.0):

@@ -12,15 +12,20 @@ def search(words, low=0.15, step=0.01):
     law at the rail, between the array's current on a grid of held rails (one column for each column pattern
     of words, weighted by its count, from one slow ramp) and the footer's current at the trial code (summed
     from bench.footer_units).
+    The array's current is taken with the replica holding its 1, since that is what a trial asks.
     A code whose rail does not settle below the top of the grid loses the replica, and so does one whose rail
-    lies above the replica's loss rail: there the replica's own supply has collapsed, and whichever state it
-    wakes into is chance.
+    lies above the replica's loss rail, or above the rail where it folded over in the array's ramp: there the
+    replica's own supply has collapsed, and whichever state it wakes into is chance.
     """
     top = bench.vdd() - 0.05
     grid = np.round(np.arange(low, top + step / 2, step), 4)
-    curve, _ = bench.cells_sweep(grid, "cells", words)
+    curve, _, fold, ramped = bench.cells_sweep(grid, "cells", words)
     loss = bench.replica_loss_rail()
-    found = {"cells": (grid, curve), "units": bench.footer_units("footer_units"), "foot": {}, "rails": {}, "loss_rail": loss}
+    found = {"cells": (grid, curve), "units": bench.footer_units("footer_units"), "foot": {}, "rails": {}, "loss_rail": loss,
+             "fold_rail": fold, "cells_ramped": (grid, ramped)}
+    # The replica folded over in the array's slow ramp up to 1.7 mV below the loss rail of its own ramp (tt),
+    # and the whole sleeping core, which sleeps as long as it likes, folds it there too (doc/failures.md).
+    limit = loss_limit(found)
     det = {}
 
     def hold(code):
@@ -33,7 +38,7 @@ def search(words, low=0.15, step=0.01):
             found["rails"][code] = None
             return False
         found["rails"][code] = level
-        if level >= loss:
+        if level >= limit:
             return False
         det[code] = bench.replica_after_sleep(level, f"trial_code{code}")
         return waveform.logic_value(det[code], bench.vdd()) == 1
@@ -44,12 +49,22 @@ def search(words, low=0.15, step=0.01):
     return found
 
 
-def rail_at(found, code):
-    """Settled rail at any code, from the array's current and the footer at that code (summed from its bits)."""
+def loss_limit(found):
+    """The rail from which a sleeping replica counts as lost without a trial: its loss rail, or the rail where
+    it folded over in the array's ramp where that is lower."""
+    fold = found["fold_rail"]
+    return found["loss_rail"] if fold is None else min(found["loss_rail"], fold)
+
+
+def rail_at(found, code, cells="cells"):
+    """Settled rail at any code, from the array's current and the footer at that code (summed from its bits).
+
+    cells="cells_ramped" takes the array's current as its ramp gave it, with the replica folded above the rail
+    where it lost its 1 there, for comparison with a whole core whose replica has folded."""
     foot = found["foot"]
     if code not in foot:
         foot[code] = bench.footer_sum(found["units"], code)
-    grid, curve = found["cells"]
+    grid, curve = found[cells]
     return bench.settled_rail(grid, curve, foot[code], found["units"][0])
 
 
@@ -70,6 +85,8 @@ def report(found):
     """The figures every calibrated bench prints."""
     figures = {"cal_code": found["code"], "cal_err": int(found["err"]), "cal_floor": int(found["floor"]),
                "replica_loss_rail_v": found["loss_rail"]}
+    if found["fold_rail"] is not None:
+        figures["replica_fold_rail_v"] = found["fold_rail"]
     if found["rail"] is not None:
         figures["cal_rail_v"] = found["rail"]
         figures["loss_margin_mv"] = (found["loss_rail"] - found["rail"]) * 1e3

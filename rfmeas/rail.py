@@ -33,6 +33,26 @@ def replica_loss_rail(volts, q, qb):
     return first_fall_through_zero(volts, q - qb)
 
 
+def holding_push(volts, pushed, q, qb, fit=(0.02, 0.002)):
+    """The push of a sleeping circuit that holds the replica, with its written 1 kept above the replica's fold.
+
+    Along a rising rail the replica loses its 1 where Q first falls to QB, and its push changes there by up
+    to a third of the array's (tt). A settled rail solved across that step belongs to a replica that has
+    already folded, so from fit[1] volts below the fold upwards (where the latch may already be sliding) the
+    push is continued by a straight line fitted to the points between fit[0] and fit[1] volts below it. Returns the push and the fold rail (None, with the push unchanged, where
+    the replica holds over the whole ramp).
+    """
+    volts, (pushed, q, qb) = checked(volts, pushed, q, qb)
+    fold = replica_loss_rail(volts, q, qb)
+    if fold is None:
+        return pushed, None
+    below = (volts >= fold - fit[0]) & (volts <= fold - fit[1])
+    if np.count_nonzero(below) < 2:
+        raise ValueError(f"the ramp holds fewer than two points between {fit[0]} and {fit[1]} V below the replica's fold")
+    slope, offset = np.polyfit(volts[below], pushed[below], 1)
+    return np.where(volts < fold - fit[1], pushed, slope * volts + offset), float(fold)
+
+
 def settled_rail(volts, pushed):
     """The rail where the sleeping circuit stops pushing current into the forcing source."""
     volts, (pushed,) = checked(volts, pushed)

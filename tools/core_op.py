@@ -159,7 +159,9 @@ def main():
     # CALIBRATION SEARCH
     found = calibrate.search(words)
     loss = found["loss_rail"]
-    print(f"{args.corner}: calibrated code {found['code']}, loss rail {loss:.4f} V, trials "
+    fold = found["fold_rail"]
+    print(f"{args.corner}: calibrated code {found['code']}, loss rail {loss:.4f} V, "
+          + ("" if fold is None else f"fold in the array's ramp {fold:.4f} V, ") + "trials "
           + ", ".join(f"{code}:{int(held)}" for code, held in found["trials"]) + f" ({cpu_seconds():.0f} CPU-s)", flush=True)
 
     # WHOLE CORE AT THE CODE AND ONE WEAKER
@@ -179,11 +181,15 @@ def main():
             failed.append(code)
             continue
         replica = core["replica"]
+        try:
+            folded = f"{calibrate.rail_at(found, code, 'cells_ramped'):.4f} V"
+        except ValueError as error:
+            folded = f"not solved ({error})"
         dummies = replica["xdum0.q"] > replica["xdum0.qb"] and replica["xdum1.qb"] > replica["xdum1.q"]
         flip = core["flip"]
         lost = "" if flip is None else (f", lost its 1 at {1e3 * flip['time']:.3g} ms on a rail of {flip['rail']:.4f} V "
                                         f"(peak {flip['peak']:.4f} V before)")
-        print(f"  code {code}: composed rail {composed:.4f} V, whole core {core['end']:.4f} V "
+        print(f"  code {code}: composed rail {composed:.4f} V ({folded} with the replica folded), whole core {core['end']:.4f} V "
               f"(difference {1e3 * (core['end'] - composed):+.1f} mV, {1e3 * (core['end'] - core['half']):+.2f} mV "
               f"over the second half, {core['start']:.4f} V at the start), array bits held {core['held']} of 256, "
               f"replica in the core {core['replica_start']} at the start and {int(replica['q'] > replica['qb'])} at the end{lost}, "
