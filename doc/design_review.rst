@@ -132,8 +132,8 @@ Review of the first landing and of the revised plan
    * - R4
      - Replica trials sleep it on a bench source
      - medium
-     - The whole sleeping core settled at the calibrated code and one weaker and compared with the composed rail. The first run found the core up to 24 mV above it, because a cell pushes more into the rail storing 0, so the search now takes the array's current for the stored words. At tt, ss and sf the replica still folds over in the core at the calibrated code, where the core's rail rises 2 to 7 mV above a composed rail that lies 0.1 to 0.6 mV below the loss rail
-     - ``tools/core_op.py`` at five corners, outside CI (doc/sizing.md); the tt, ss and sf cases stand in ``signoff/pending``
+     - The whole sleeping core settled at the calibrated code and one weaker and compared with the composed rail. The first run found the core up to 24 mV above it, because a cell pushes more into the rail storing 0, so the search now takes the array's current for the stored words. The replica then still folded in the core at the calibrated code at tt, ss and sf, because the search interpolated the array's current across the replica's fold; it now solves the rail with the replica holding. At ss the core's rail still rises 5.4 mV and the replica folds at the calibrated code
+     - ``tools/core_op.py`` at five corners, outside CI (doc/sizing.md); ``tests/test_rail.py`` for the holding current; the ss case stands in ``signoff/pending``
    * - P1
      - The clamp's slope differs 3.3 to 1 across corners
      - high

@@ -189,7 +189,7 @@ def main():
         flip = core["flip"]
         lost = "" if flip is None else (f", lost its 1 at {1e3 * flip['time']:.3g} ms on a rail of {flip['rail']:.4f} V "
                                         f"(peak {flip['peak']:.4f} V before)")
-        print(f"  code {code}: composed rail {composed:.4f} V ({folded} with the replica folded), whole core {core['end']:.4f} V "
+        print(f"  code {code}: composed rail {composed:.4f} V ({folded} from the array's current as its ramp gave it, the replica folded above its fold there), whole core {core['end']:.4f} V "
               f"(difference {1e3 * (core['end'] - composed):+.1f} mV, {1e3 * (core['end'] - core['half']):+.2f} mV "
               f"over the second half, {core['start']:.4f} V at the start), array bits held {core['held']} of 256, "
               f"replica in the core {core['replica_start']} at the start and {int(replica['q'] > replica['qb'])} at the end{lost}, "

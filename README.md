@@ -28,7 +28,7 @@ Each footer slice holds the active path (a stacked pair of 1.5 um NMOS, on while
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on revision 635711d (the eight-bit clamp, the drawn column, the array's current for the stored words and Gear in the slow sleep decks), with every bench on the extracted column and the other blocks as schematics. The model, the calibration logic and its flow are not built yet and stand in `signoff/pending` with the other open items.
+Figures come from the clean-clone run of `.ci/run` on revision c9ba6fa (the eight-bit clamp, the drawn column, the array's current for the stored words, Gear in the slow sleep decks and the rail solved with the replica holding), with every bench on the extracted column and the other blocks as schematics. The model, the calibration logic and its flow are not built yet and stand in `signoff/pending` with the other open items.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -37,19 +37,19 @@ Figures come from the clean-clone run of `.ci/run` on revision 635711d (the eigh
 | read_access, CLK pin to Q (ns) | at most 4 | | 2.09 (0 C), 2.08 (85 C) | | | |
 | sleep_leakage, asleep over ungated array (%) | at most 50 | | | 39.3 | | |
 | replica holds at the code / fails one weaker | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| calibrated clamp code | 2 to 253 | 6 | 32 | 25 | 33 | 3 |
-| loss rail minus calibrated rail (mV) | 0 to 40 | 2.0 | 0.7 | 3.0 | 1.6 | 7.8 |
-| nominal hold SNM at the calibrated rail (mV) | at least 163 | 225 | 253 | 214 | 203 | 229 |
+| calibrated clamp code | 2 to 253 | 7 | 35 | 25 | 34 | 3 |
+| loss rail minus calibrated rail (mV) | 0 to 40 | 7.5 | 3.6 | 3.2 | 4.2 | 7.8 |
+| nominal hold SNM at the calibrated rail (mV) | at least 163 | 228 | 255 | 214 | 204 | 229 |
 | active_power, both ports every cycle (uW) | at most 500 | 237 | | | | |
 | wake to first valid read (ns), stretch | at most 20 | 2.34 | 3.15 | 1.97 | 2.72 | 2.70 |
-| sleep rail drift until SLEEP falls, wake (mV) | within 20 | -0.04 | 0.05 | -0.09 | 0.05 | -0.07 |
-| sleep rail drift, checkerboard (mV) | within 20 | 0.01 | 0.05 | -0.01 | 0.05 | -0.04 |
+| sleep rail drift until SLEEP falls, wake (mV) | within 20 | -0.04 | -0.03 | -0.05 | -0.09 | -0.07 |
+| sleep rail drift, checkerboard (mV) | within 20 | 0.01 | 0.00 | 0.04 | -0.05 | -0.04 |
 | WDEN falling after the written word line (ps) | at least 0 | 334 | 523 | 251 | 433 | 425 |
 | peak active VVSS (mV), printed | | 20 | 15 | 28 | 20 | 17 |
 
-The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.45 ns at ss 0 C against 0.6 ns, with zero DRC errors, an LVS match, no LU.b, wide-metal or port-label violation from the project's own script, and its planted layout fault caught. hold_margin, the array hold SNM at the calibrated code over 30 seeded mismatch samples at tt, is 226 mV on average with a sigma of 17.5 mV, 174 mV at mean minus 3 sigma against at least 50 mV, and no sample raised CAL_FLOOR or CAL_ERR (codes 3 to 25, each 0.1 to 11.2 mV below its own replica's loss rail). The planted replica fault is caught by the code-floor row.
+The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.45 ns at ss 0 C against 0.6 ns, with zero DRC errors, an LVS match, no LU.b, wide-metal or port-label violation from the project's own script, and its planted layout fault caught. hold_margin, the array hold SNM at the calibrated code over 30 seeded mismatch samples at tt, is 228 mV on average with a sigma of 16.5 mV, 179 mV at mean minus 3 sigma against at least 50 mV, and no sample raised CAL_FLOOR or CAL_ERR (codes 3 to 26, each 0.2 to 19.7 mV below its own replica's loss rail). The planted replica fault is caught by the code-floor row.
 
-The whole CI run took 1958 s and 230.6 CPU-min on 8 cores, against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md). Every whole-macro transient ran to its end at its first tolerance (no retries).
+The whole CI run took 2119 s and 267.0 CPU-min on 8 cores that it shared with five runs of `tools/core_op.py`, against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md; the run of 635711d took 230.6 CPU-min). Every whole-macro transient ran to its end at its first tolerance (no retries).
 
 ## Blocks
 

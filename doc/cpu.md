@@ -24,7 +24,7 @@ The clean-clone CI run of revision 635711d (Gear in the slow sleep decks; `.ci/r
 | sleep_leakage | ff | 0.8 |
 | faults (replica_trim at five corners with the planted fault) | | 4.7 |
 
-The benches took 224.6 CPU-min and the faults check 4.7; pytest, the column's configuration with its DRC, LVS and extraction, and the drawing of the column took the rest. The checkerboard alone takes 151 CPU-min, two thirds of the run. The run before it, of revision ede374f, took 260.7 CPU-min and stopped in one mismatch sample (doc/failures.md). Its checkerboard corners took 32 to 36 CPU-min each on the same whole-macro decks, so CPU times between runs on this shared machine carry about 10% of spread.
+The benches took 224.6 CPU-min and the faults check 4.7; pytest, the column's configuration with its DRC, LVS and extraction, and the drawing of the column took the rest. The checkerboard alone takes 151 CPU-min, two thirds of the run. The run before it, of revision ede374f, took 260.7 CPU-min and stopped in one mismatch sample (doc/failures.md). Its checkerboard corners took 32 to 36 CPU-min each on the same whole-macro decks, so CPU times between runs on this shared machine carry about 10% of spread. The run after it, of revision c9ba6fa (the rail solved with the replica holding), took 2119 s and 267.0 CPU-min, and shared the machine for its whole length with five runs of `tools/core_op.py` at the lowest priority: its checkerboard corners took 35.5, 36.5, 34.8, 36.5 and 33.1 CPU-min at tt, ss, ff, sf and fs and the 30 hold_margin samples 34.5, so the table above stays the run with less sharing.
 
 ## Where the time goes
 

@@ -126,3 +126,9 @@ The same samples showed a second fault. ngspice draws a mismatch sample's device
 ## The whole-core rail run flipped half the array in one step
 
 After the trials took Gear, `tools/core_op.py tt` at code 6 (schematic) ended with 128 of 256 bits held. Its transient allowed steps of up to a tenth of the settling time (1 ms at tt), and when the replica folded over, one 11 us step moved the rail by 225 mV, far past the array's own hold limit, and every cell storing 0 on that rail flipped. The real rail cannot move that fast: it is a node of tens of picofarads fed by picoamperes to nanoamperes. Fix: the whole-core transient takes steps of at most a thousandth of its settling time. The same deck then peaked 4 mV above its start and the array held all 256 bits. With the steps capped, code 34 at sf stopped on its time step where the replica folds over (0.25 ms) at reltol=5e-4, at 1e-4 and with the steps paced; paced and with Gear of the first order it ran to its end, so the script now makes that a fourth attempt (doc/sizing.md). The same deck with Gear of the first order and unpaced stopped at 0.13 ms, and paced with the second order and itl4=100 it stopped at 0.25 ms; paced with the second order, itl4=100 and gmin=1e-11 it reached its end on the same rail within 0.01 mV, but a gmin of ten times the default adds a conductance to every node, so it was not taken.
+
+## The composed rail was solved across the replica's fold
+
+At tt, ss and sf the whole sleeping core folded the replica over at the calibrated code (`tools/core_op.py`, revision 635711d, schematic), while the search had put the composed rail 0.1 to 0.6 mV below the loss rail. The array's current comes from one slow ramp of the rail with the replica on it, and in that ramp the replica lost its 1 at 0.6453 V at tt, where the push of the array and replica fell from 215 to 172 pA (0.4925 V at ss and 0.5120 V at sf). The search read that current on a 10 mV grid and interpolated linearly between 0.64 V, where the replica held, and 0.65 V, where it had folded, so the composed rail of code 6 (0.6466 V) belonged to a replica that had already folded. With the replica holding, the same code settles at 0.6596 V, 13 mV higher and past the loss rail. At ff and fs the composed rail lay below the fold, and there the core agreed with the search. The replica also folds in the array's ramp up to 1.9 mV below the loss rail of its own ramp (ss), and a whole core that sleeps as long as it likes folds it there.
+
+Fix: the search takes the array's current with the replica holding (rail.holding_push: from 2 mV below the fold upwards, a straight line fitted to the 18 mV below that), and a rail at or above the fold in the array's ramp counts as lost without a trial, as a rail above the loss rail already did (calibrate.loss_limit, also in replica_trim's one-weaker check). The calibrated codes on the schematic moved from 6 to 7 at tt, 55 to 58 at ss and 34 to 35 at sf, and stayed 25 and 3 at ff and fs (doc/sizing.md).

@@ -12,7 +12,7 @@ The script runs the calibration search of the benches and prints the replica's l
 
 ## How a code is judged
 
-The array's current into the rail is taken from the sleeping columns and the replica: one column for each column pattern of the stored words, weighted by the number of columns that store it, since a cell pushes more into the rail storing 0 than storing 1 (doc/failures.md). Their rail is held at 0.15 V for 10 ms and ramped to 50 mV below VDD over one second, so that the cells follow their held state as the real rail rises at sleep, and the current is read on a 10 mV grid. Operating points landed on states of the replica that draw nanoamperes to microamperes (doc/failures.md). The footer (rf_footdrv and 16 slices) is swept over the rail at each code. By Kirchhoff's law at the rail, the settled rail of a code is where the footer's extra current at that code meets the array's. A trial then does what the state machine sees: the replica, written 1, sleeps on that rail (reached by a 30 ms ramp), wakes and is read on DET. The ramps and trials integrate with Gear, since the trapezoidal rule rang on the replica's stored 0 and flipped it early (doc/failures.md). A code whose rail lies above the replica's loss rail counts as a loss without a transient. The loss rail itself comes from the replica alone, its rail ramped from VSS over one second until its 1 folds over. The search runs the trials in the state machine's order (clear each bit of 255 that still holds, then check the result).
+The array's current into the rail is taken from the sleeping columns and the replica: one column for each column pattern of the stored words, weighted by the number of columns that store it, since a cell pushes more into the rail storing 0 than storing 1 (doc/failures.md). Their rail is held at 0.15 V for 10 ms and ramped to 50 mV below VDD over one second, so that the cells follow their held state as the real rail rises at sleep, and the current is read on a 10 mV grid. The replica folds over somewhere in that ramp, and its push changes by up to a fifth of the whole there, so the current above the fold is continued from the 20 mV below it: the trials ask whether the replica keeps its 1, and the rail is solved with it holding (doc/failures.md). Operating points landed on states of the replica that draw nanoamperes to microamperes (doc/failures.md). The footer (rf_footdrv and 16 slices) is swept over the rail at each code. By Kirchhoff's law at the rail, the settled rail of a code is where the footer's extra current at that code meets the array's. A trial then does what the state machine sees: the replica, written 1, sleeps on that rail (reached by a 30 ms ramp), wakes and is read on DET. The ramps and trials integrate with Gear, since the trapezoidal rule rang on the replica's stored 0 and flipped it early (doc/failures.md). A code whose rail lies above the replica's loss rail, or above the rail where it folded in the array's ramp (up to 1.9 mV lower), counts as a loss without a transient. The loss rail itself comes from the replica alone, its rail ramped from VSS over one second until its 1 folds over. The search runs the trials in the state machine's order (clear each bit of 255 that still holds, then check the result).
 
 ## Clamp
 
@@ -42,7 +42,7 @@ The replica uses the array cell's own devices and sizes. Its 1 is held from VDDR
 
 ## Results
 
-Every figure below comes from `tools/sizing.py` on the schematic, run once at each condition after the bleed went to 6 um, before the search took the array's current for the stored words and before its decks took Gear. The same search on the schematic at the five corners now gives codes 6, 55, 25, 34 and 3 at tt, ss, ff, sf and fs (`tools/core_op.py` on revision 635711d, below). The hold SNM is the nominal one (smaller lobe) of an array cell with its pull-downs on the rail. The replica held in the check step at the calibrated code in every run, and the rail one code weaker lies above the loss rail wherever that code exists.
+Every figure below comes from `tools/sizing.py` on the schematic, run once at each condition after the bleed went to 6 um, before the search took the array's current for the stored words and before its decks took Gear. The same search on the schematic at the five corners gave codes 6, 55, 25, 34 and 3 at tt, ss, ff, sf and fs on revision 635711d, and with the rail solved with the replica holding it gives 7, 58, 25, 35 and 3 (`tools/core_op.py` on revision c9ba6fa, below). The hold SNM is the nominal one (smaller lobe) of an array cell with its pull-downs on the rail. The replica held in the check step at the calibrated code in every run, and the rail one code weaker lies above the loss rail wherever that code exists.
 
 | Condition | Loss rail (V) | Code | Rail at code (V) | Loss rail minus rail (mV) | SNM at code (mV) | SNM at loss rail (mV) | Rail one code weaker (V) |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Settled rail (V) at a few codes:
 
 At ss 1.32 V 0 C the rail that code 0 leaves (0.650 V) lies 24 mV below the replica's loss rail (0.673 V), so that crossing calibrates to code 0 and raises CAL_FLOOR. The array is then slept on the unclamped rail with a hold SNM of 291 mV, so data are safe, but the code window is missed there. On revision 635711d, with the array's current for the stored words, that rail is 0.667 V, 7.2 mV below the loss rail, and the replica's trial loses its 1 there too (replica_trim on the schematic, doc/crossings.md). It stands in `signoff/pending` with the other crossings.
 
-The benches run the same search on the extracted column, so their codes differ from the schematic's by a few steps (32 at ss in the clean-clone CI run of 635711d against 55 on the schematic).
+The benches run the same search on the extracted column, so their codes differ from the schematic's by a few steps (35 at ss in the clean-clone CI run of c9ba6fa against 58 on the schematic).
 
 At ff 85 C the sleeping array and replica draw 125.5 nA at the calibrated rail against 349.6 nA ungated (35.9%, development run of the sleep_leakage bench on the schematic). The clamp has no bias current, and its select lines are static in sleep.
 
@@ -89,27 +89,29 @@ The calibration composes the settled rail from the sleeping array (one column fo
 python3 tools/core_op.py tt      # and ss, ff, sf, fs; decks in build/core_op/CORNER
 ```
 
-The script runs the calibration search and then, at each of the two codes, starts the whole core from an operating point with the stored nodes, the rail (on the composed value), the sleep path and the replica held. The replica starts as its trial at the calibrated code leaves it, holding its written 1. The transient then runs for 10 ms (tt, fs), 5 ms (ff), 100 ms (sf) or 200 ms (ss) in steps of at most a thousandth of that time (doc/failures.md), and the rail moved by at most 0.07 mV over the second half of any run. The stored count and the replica's state are read at the end, and the replica trial (`bench.replica_after_sleep`) is run again on the whole-core rail. All figures are from the schematic, with the kit's corner models and no mismatch, on revision 635711d (the search with the array's current for the stored words and Gear in its decks), one run of the script per corner; at sf the script already carried its fourth attempt (below), which the other corners never reached.
+The script runs the calibration search and then, at each of the two codes, starts the whole core from an operating point with the stored nodes, the rail (on the composed value), the sleep path and the replica held. The replica starts as its trial at the calibrated code leaves it, holding its written 1. The transient then runs for 10 ms (tt, fs), 5 ms (ff), 100 ms (sf) or 200 ms (ss) in steps of at most a thousandth of that time (doc/failures.md), and the rail moved by at most 0.07 mV over the second half of any run. The stored count and the replica's state are read at the end, and the replica trial (`bench.replica_after_sleep`) is run again on the whole-core rail. All figures are from the schematic, with the kit's corner models and no mismatch, on revision c9ba6fa (the search with the array's current for the stored words, Gear in its decks, and the rail solved with the replica holding), one run of the script per corner, run at the lowest priority beside the clean-clone CI run of that revision.
 
 | Corner | Code | Composed rail (V) | Whole-core rail (V) | Difference (mV) | Bits held | Replica in the core | Trial on the whole-core rail |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 0.6466 | 0.6400 | -6.5 | 256 | lost at 0.13 ms, rail 0.6507 V | 1 |
-| tt | 5 | 0.6559 | 0.6566 | +0.7 | 256 | lost at 0.05 ms, rail 0.6585 V | 0 |
-| ss | 55 | 0.4943 | 0.5003 | +6.0 | 256 | lost at 5.8 ms, rail 0.5010 V | 1 |
-| ss | 54 | 0.4952 | 0.5016 | +6.4 | 256 | lost at 5.5 ms, rail 0.5019 V | 1 |
-| ff | 25 | 0.7374 | 0.7372 | -0.1 | 256 | held | 1 |
-| ff | 24 | 0.7430 | 0.7336 | -9.3 | 256 | lost at 0.7 us, rail 0.7441 V | 1 |
-| sf | 34 | 0.5128 | 0.5025 | -10.3 | 256 | lost at 0.25 ms, rail 0.5151 V | 1 |
-| sf | 33 | 0.5149 | 0.5076 | -7.3 | 256 | lost at 0.07 ms, rail 0.5164 V | 1 |
+| tt | 7 | 0.6442 | 0.6449 | +0.7 | 256 | held | 1 |
+| tt | 6 | 0.6596 | 0.6400 | -19.6 | 256 | lost at 0.05 ms, rail 0.6596 V | 1 |
+| ss | 58 | 0.4924 | 0.4963 | +3.9 | 256 | lost at 6.4 ms, rail 0.4978 V | 1 |
+| ss | 57 | 0.4936 | 0.4976 | +4.0 | 256 | lost at 6.1 ms, rail 0.4993 V | 1 |
+| ff | 25 | 0.7372 | 0.7372 | 0.0 | 256 | held | 1 |
+| ff | 24 | 0.7465 | 0.7336 | -12.8 | 256 | lost at 0.6 us, rail 0.7462 V | 1 |
+| sf | 35 | 0.5117 | 0.5121 | +0.3 | 256 | held | 1 |
+| sf | 34 | 0.5165 | 0.5025 | -14.0 | 256 | lost at 0.09 ms, rail 0.5165 V | 1 |
 | fs | 3 | 0.5165 | 0.5165 | 0.0 | 256 | held | 1 |
-| fs | 2 | 0.5249 | 0.5214 | -3.5 | 256 | lost at 0.03 ms, rail 0.5262 V | 1 |
+| fs | 2 | 0.5281 | 0.5214 | -6.8 | 256 | lost at 0.02 ms, rail 0.5276 V | 1 |
 
-The loss rails are 0.6470, 0.4944, 0.7403, 0.5134 and 0.5240 V at tt, ss, ff, sf and fs. "Rail" in the replica's column is the whole-core rail at the time step where it lost its 1, which was the highest rail of the run before the fold.
+The loss rails of the replica's own ramp are 0.6470, 0.4944, 0.7403, 0.5134 and 0.5240 V at tt, ss, ff, sf and fs, and the rails where it folded in the array's ramp 0.6453, 0.4925, 0.7403, 0.5120 and 0.5239 V. "Rail" in the replica's column is the whole-core rail at the time step where it lost its 1, the highest of the run before the fold.
 
-The array kept all 256 bits in every run, and every whole-core rail lies within 10 mV of the composed one except at sf at code 34, where the rail ends 10.3 mV below it after the replica's fold. At ff and fs the core agrees with the search: the replica holds at the calibrated code, with the whole-core rail within 0.1 mV of the composed one, and folds over one code weaker. A replica that folds over changes its own push, so the rail then settles up to 9.3 mV lower, and a trial on that final rail reads 1 again. The fold in the core is therefore the verdict that counts, not the trial on the final rail.
+The array kept all 256 bits in every run. At the calibrated code the whole-core rail lies within 3.9 mV of the composed one at every corner, and at tt, ff, sf and fs the replica holds there and folds over one code weaker, as the search found. The composed rail one code weaker is the rail with the replica still holding, which lies above its fold; the replica folds in the core at once, changes its own push, and the rail settles 6.8 to 19.6 mV lower, where a trial reads 1 again. The fold in the core is therefore the verdict that counts one code weaker, not the trial on the final rail.
 
-At tt, ss and sf the replica folds over in the core at the calibrated code too. There the search puts the composed rail only 0.4 mV (tt), 0.1 mV (ss) and 0.6 mV (sf) below the loss rail, and in the core the rail first rises 4.1 mV (tt), 6.7 mV (ss) and 2.3 mV (sf) above the composed rail with the replica still holding, which takes it past the loss rail. The composition takes the array's current for the stored words, so this rise comes from what the whole core adds and the composition leaves out; it was not traced further in this revision. A state machine on this core would settle at a stronger code than the transistor search there, with the array still holding. It stands in `signoff/pending`.
+At ss the replica still folds over in the core at the calibrated code. The search puts the composed rail 0.1 mV below the replica's fold in the array's ramp, and in the core the rail rises from the start, by 5.4 mV over 6.4 ms, with the replica sliding towards its fold until it loses its 1. At ss the net current into the rail changes by only 0.13 pA a millivolt there, against 9.3 pA that the array and replica push, so 0.7 pA (7%) more push in the core than in the composition is enough for those 5.4 mV; where it comes from was not traced. A state machine on this core would settle at a stronger code than the transistor search at ss, with the array still holding. It stands in `signoff/pending`.
+
+Before the rail was solved with the replica holding (revision 635711d, the same script), the replica folded in the core at the calibrated code at tt, ss and sf. There the search had interpolated the array's current between a grid point where the replica held and one where it had folded, and the composed rail lay above the fold (doc/failures.md). The script still prints that rail as well, solved from the array's current as the ramp gave it.
 
 The first run of this check, on the composition from one column storing ones, found the whole core up to 24 mV above the composed rail, because a cell pushes more into the rail storing 0 than storing 1 (doc/failures.md). The calibration now takes the current for the stored words, which moved the codes from 5 to 7 at tt and from 48 to 54 at ss; with Gear in the search's decks they are 6 and 55.
 
-At ss both codes stopped on their time step at reltol=5e-4 and 1e-4 and reached their end with the steps paced (a source with a corner every settle/50000 over the first hundredth of the run). At sf, code 34 stopped where the replica folds over at both tolerances and paced, and reached its end paced with Gear of the first order; code 33 ran at the first attempt. The CPU time of each run of the script (search and both whole-core runs with their trials, one thread) was 355, 1149, 363, 1068 and 323 s at tt, ss, ff, sf and fs. The check is kept out of CI, because its 54 CPU-min would add to a budget that is already missed (doc/cpu.md).
+At ss the run at code 57 stopped on its time step at reltol=5e-4 and reached its end at 1e-4; every other run ended at its first attempt. In the run of revision 635711d, sf at code 34 stopped where the replica folds over at both tolerances and paced, and reached its end paced with Gear of the first order, which the script keeps as its fourth attempt. The CPU time of each run of the script (search and both whole-core runs with their trials, one thread) was 390, 474, 393, 419 and 349 s at tt, ss, ff, sf and fs. The check is kept out of CI, because its 34 CPU-min would add to a budget that is already missed (doc/cpu.md).
