@@ -267,10 +267,10 @@ def cells_sweep(grid, name, words, settle=10e-3, ramp=1.0):
     The array stores words (one column for each column pattern, see sleeping_columns) and the replica starts
     as it settles asleep, both on the grid's lowest rail, which is held for 10 ms and then ramped to the
     highest over one second, as the real rail rises at sleep. The cells follow their held state, and at
-    1 V/s the displacement current of the nodes that follow the rail is some femtoamperes. Above the rail where
-    the replica folds over in this ramp, its push is continued from below the fold (rail.holding_push). Operating points,
-    with nodesets on the stored nodes or on every replica node, landed on states that draw 0.2 to 11 uA (the
-    replica at tt 0.4 V, the column at ss 0.15 V), and a DC sweep carries such a state along. Returns the push
+    1 V/s the displacement current of the nodes that follow the rail is some femtoamperes. Above the rail
+    where the replica folds over in this ramp, the push is continued from below the fold (rail.holding_push).
+    Operating points, with nodesets on the stored nodes or on every replica node, landed on states that draw
+    0.2 to 11 uA (the replica at tt 0.4 V, the column at ss 0.15 V), and a DC sweep carries such a state along. Returns the push
     and the number of the 256 cells still in their written state, on the grid, the rail where the replica
     lost its 1 in the ramp (None if it held), and the push as the ramp gave it, with the replica folded above
     that rail.

@@ -23,8 +23,9 @@ def search(words, low=0.15, step=0.01):
     loss = bench.replica_loss_rail()
     found = {"cells": (grid, curve), "units": bench.footer_units("footer_units"), "foot": {}, "rails": {}, "loss_rail": loss,
              "fold_rail": fold, "cells_ramped": (grid, ramped)}
-    # The replica folded over in the array's slow ramp up to 1.7 mV below the loss rail of its own ramp (tt),
-    # and the whole sleeping core, which sleeps as long as it likes, folds it there too (doc/failures.md).
+    # The replica folded over in the array's slow ramp up to 1.9 mV below the loss rail of its own ramp (ss,
+    # schematic), and the whole sleeping core, which sleeps as long as it likes, folds it there too
+    # (doc/failures.md).
     limit = loss_limit(found)
     det = {}
 

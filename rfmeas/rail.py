@@ -36,11 +36,12 @@ def replica_loss_rail(volts, q, qb):
 def holding_push(volts, pushed, q, qb, fit=(0.02, 0.002)):
     """The push of a sleeping circuit that holds the replica, with its written 1 kept above the replica's fold.
 
-    Along a rising rail the replica loses its 1 where Q first falls to QB, and its push changes there by up
-    to a third of the array's (tt). A settled rail solved across that step belongs to a replica that has
-    already folded, so from fit[1] volts below the fold upwards (where the latch may already be sliding) the
-    push is continued by a straight line fitted to the points between fit[0] and fit[1] volts below it. Returns the push and the fold rail (None, with the push unchanged, where
-    the replica holds over the whole ramp).
+    Along a rising rail the replica loses its 1 where Q first falls to QB, and the push of the array and
+    replica changes there by a fifth (tt). A settled rail solved across that step belongs to a replica that
+    has already folded, so from fit[1] volts below the fold upwards (where the latch may already be sliding)
+    the push is continued by a straight line fitted to the points between fit[0] and fit[1] volts below it.
+    Returns the push and the fold rail (None, with the push unchanged, where the replica holds over the
+    whole ramp).
     """
     volts, (pushed, q, qb) = checked(volts, pushed, q, qb)
     fold = replica_loss_rail(volts, q, qb)
