@@ -49,7 +49,7 @@ Figures come from the clean-clone run of `.ci/run` on revision c9ba6fa (the eigh
 
 The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.45 ns at ss 0 C against 0.6 ns, with zero DRC errors, an LVS match, no LU.b, wide-metal or port-label violation from the project's own script, and its planted layout fault caught. hold_margin, the array hold SNM at the calibrated code over 30 seeded mismatch samples at tt, is 228 mV on average with a sigma of 16.5 mV, 179 mV at mean minus 3 sigma against at least 50 mV, and no sample raised CAL_FLOOR or CAL_ERR (codes 3 to 26, each 0.2 to 19.7 mV below its own replica's loss rail). The planted replica fault is caught by the code-floor row.
 
-The whole CI run took 2119 s and 267.0 CPU-min on 8 cores that it shared with five runs of `tools/core_op.py`, against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md; the run of 635711d took 230.6 CPU-min). Every whole-macro transient ran to its end at its first tolerance (no retries).
+The clean-clone run of c37c1fc, which changes only comments and documents after c9ba6fa, gave the same figures. The CI runs took 2119 s and 267.0 CPU-min (c9ba6fa, on 8 cores shared with five runs of `tools/core_op.py`) and 2277 s and 292.4 CPU-min (c37c1fc, with nothing else running), against a budget of 160 CPU-min, which stands in `signoff/pending` (doc/cpu.md; the run of 635711d took 230.6 CPU-min). Every whole-macro transient ran to its end at its first tolerance (no retries).
 
 ## Blocks
 

@@ -24,7 +24,7 @@ The clean-clone CI run of revision 635711d (Gear in the slow sleep decks; `.ci/r
 | sleep_leakage | ff | 0.8 |
 | faults (replica_trim at five corners with the planted fault) | | 4.7 |
 
-The benches took 224.6 CPU-min and the faults check 4.7; pytest, the column's configuration with its DRC, LVS and extraction, and the drawing of the column took the rest. The checkerboard alone takes 151 CPU-min, two thirds of the run. The run before it, of revision ede374f, took 260.7 CPU-min and stopped in one mismatch sample (doc/failures.md). Its checkerboard corners took 32 to 36 CPU-min each on the same whole-macro decks, so CPU times between runs on this shared machine carry about 10% of spread. The run after it, of revision c9ba6fa (the rail solved with the replica holding), took 2119 s and 267.0 CPU-min, and shared the machine for its whole length with five runs of `tools/core_op.py` at the lowest priority: its checkerboard corners took 35.5, 36.5, 34.8, 36.5 and 33.1 CPU-min at tt, ss, ff, sf and fs and the 30 hold_margin samples 34.5, so the table above stays the run with less sharing.
+The benches took 224.6 CPU-min and the faults check 4.7; pytest, the column's configuration with its DRC, LVS and extraction, and the drawing of the column took the rest. The checkerboard alone takes 151 CPU-min, two thirds of the run. The run before it, of revision ede374f, took 260.7 CPU-min and stopped in one mismatch sample (doc/failures.md). Its checkerboard corners took 32 to 36 CPU-min each on the same whole-macro decks, so CPU times between runs on this shared machine carry about 10% of spread. The run after it, of revision c9ba6fa (the rail solved with the replica holding), took 2119 s and 267.0 CPU-min, and shared the machine for its whole length with five runs of `tools/core_op.py` at the lowest priority: its checkerboard corners took 35.5, 36.5, 34.8, 36.5 and 33.1 CPU-min at tt, ss, ff, sf and fs and the 30 hold_margin samples 34.5, so the table above stays the run with less sharing. The clean-clone run of c37c1fc (comments and documents changed after c9ba6fa, the same figures) ran with nothing else on the machine and still took 2277 s and 292.4 CPU-min: checkerboard corners 38.2, 36.2, 40.4, 39.7 and 40.6 CPU-min, hold_margin 43.8 in all and wake 25.8. Every bench, the calibration search's short decks as well as the whole-macro transients, took about a quarter more CPU than in the run of 635711d on decks that differ at most by their clamp code, so the CPU time of one deck on this virtual machine moves by about 25% between runs; the budget is judged against the best run, 230.6 CPU-min, and is missed by every run.
 
 ## Where the time goes
 
