@@ -4,9 +4,11 @@ KLAYOUT := env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/rf16x16.toml
 COLUMN := signoff/column.toml
 CORNER ?= tt
-BENCHES := checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake
+BENCHES := checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake model
+LOGIC := logic flow
+MODEL_CORNERS := tt ss ff sf fs
 
-.PHONY: test unit signoff pending sizing crossings blocks netlists layout plots $(BENCHES) main
+.PHONY: test unit signoff pending sizing crossings blocks netlists layout plots $(BENCHES) $(LOGIC) cal-cases main
 
 # main job: the whole-macro checkerboard with a long sleep at tt
 main: layout
@@ -33,6 +35,23 @@ pending:
 
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic's bench and the stock flow have no corners
+$(LOGIC):
+	signoff sim $(CONFIG) $@ --corner tt
+
+# the logic bench's cases from the model at the five corners, kept in build/model_runs; a missed row
+# stops nothing here, a missing record does
+cal-cases: layout
+	mkdir -p build/model_runs
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner; \
+	  run=build/signoff/rf16x16.sim.model/spec/model/$$corner; \
+	  cp $$run/model_holds.json build/model_runs/$$corner.json || exit 1; \
+	  cp $$run/model_codes.csv build/model_runs/$$corner.csv || exit 1; \
+	  cp $$run/command.log build/model_runs/$$corner.log || exit 1; \
+	done
+	$(PYTHON) tools/write_cal_cases.py $(foreach corner,$(MODEL_CORNERS),build/model_runs/$(corner).json)
 
 # shortest bench of each block at the crossings of the supply and temperature ranges (doc/crossings.md)
 CROSSINGS := ss:vdd=1.32 ff:vdd=1.08 ss:temp=85 ff:temp=0

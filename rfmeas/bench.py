@@ -379,3 +379,34 @@ def replica_sleep_run(rail_volts, name, ramp):
     if abs(held_rail - rail_volts) > 0.01:
         raise spice.SimulationError(f"the replica's rail reached {held_rail:.3f} V, not {rail_volts:.3f} V")
     return det
+
+
+def sleeping_supply(forced, name, words, settle=0.1e-3):
+    """The current drawn from VDDA by the sleeping array storing words and the replica, with the rail held at
+    forced and every clamp unit deselected, at the end of a short transient from their written states.
+
+    sleeping_column takes the same figure from an operating point, which at tt landed on a state holding
+    128 of the 256 written bits. Here every stored node and the replica start from initial conditions, as in
+    cells_sweep, so the array stays in the state that was written. The run is kept to 0.1 ms, because at ss
+    the calibrated rail lies within a millivolt of the replica's fold and the replica slid over it in 2 ms.
+    Returns (push, supply) as sleeping_column.
+    """
+    lines, nodes, groups = sleeping_columns(words, f"{forced:.4f}", forced)
+    nodes += [f"v(xrep.{node})={volts:.4f}" for node, volts in replica_state(forced, f"{name}_replica").items()]
+    lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+    push = " + ".join(f"{count} * -i(vcolumn{column})" for column, (_, count) in enumerate(groups))
+    supply = " + ".join(f"{count} * -i(vdda{column})" for column, (_, count) in enumerate(groups))
+    lines += [GEAR, ".control", "set num_threads=1", f"tran {settle / 200:.6g} {settle:.6g}",
+              f"let push = {push} - i(vreplica)", f"let supply = {supply} - i(vdda_replica)"]
+    lines += written_cells(groups)
+    lines += ["let held = held + 0 * push", f"meas tran push_end find push at={settle:.6g}",
+              f"meas tran supply_end find supply at={settle:.6g}", f"meas tran held_end find held at={settle:.6g}",
+              f"meas tran q_end find v(xrep.q) at={settle:.6g}", f"meas tran qb_end find v(xrep.qb) at={settle:.6g}",
+              ".endc"]
+    values, _ = spice.run(deck("rf16x16 the sleeping array and the replica, clamp off, from their written states",
+                               lines), folder() / name, "tran")
+    pushed, drawn, held, q, qb = spice.finite(values, "push_end", "supply_end", "held_end", "q_end", "qb_end")
+    if int(round(held)) != 256 or not q > qb:
+        raise spice.SimulationError(f"the sleeping array holds {int(round(held))} of the 256 written bits and the "
+                                    f"replica {'its 1' if q > qb else 'no 1'} at the end of the run")
+    return pushed, drawn
