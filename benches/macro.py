@@ -1,4 +1,4 @@
-"""Whole-macro checkerboard: calibrate on transistors, then write, read, sleep at the code, wake and read again."""
+"""Whole-macro checkerboard: calibrate on transistors, then write, read, sleep at the code with SLEEP from rf_cal, wake and read again."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Wake to first valid read: asleep at the calibrated code, SLEEP falls 1 ns before the read's CLK edge."""
+"""Wake to first valid read: asleep at the calibrated code, SLEEP from rf_cal, SLEEP_REQ falls 1 ns before the CLK edge ahead of the read."""
 import sys
 from pathlib import Path
 

@@ -1,7 +1,7 @@
 """Whole-macro transients: write and read a pattern, sleep at a clamp code from the settled rail, wake, read."""
 import concurrent.futures
 
-from rfmeas import bench, figures, pattern, spice, stimulus, trim, waveform
+from rfmeas import bench, cosim, figures, pattern, spice, stimulus, trim, waveform
 
 WORDS, BITS = 16, 16
 FIRST_RISE = 5e-9
@@ -9,6 +9,8 @@ SAMPLE_AFTER = 9e-9
 INPUTS = (["CLK", "WE", "RE", "SLEEP", "REP_WE", "REP_D", "DET_EN"] + [f"WA{bit}" for bit in range(4)]
           + [f"RA{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)] + [f"CODE{bit}" for bit in range(trim.BITS)])
 OUTPUTS = [f"Q{bit}" for bit in range(BITS)]
+SLEEPING = [name for name in INPUTS if name not in cosim.TO_CORE] + cosim.PINS  # rf_cal drives the rest
+TIMED = ["clk", "src_sleep_req", "sleep"] + [f"code{bit}" for bit in range(trim.BITS)]  # what sleep_timing reads
 RETRIED = []  # titles of the transients that were run a second time
 
 
@@ -39,18 +41,22 @@ def vector(node):
     return node if node.startswith("i(") else f"v({node})"
 
 
-def transient(pins, stop, saved, extra=(), uic=False, careful=False, after=(), kept=(), cap=1e-9):
+def transient(pins, stop, saved, extra=(), uic=False, careful=False, after=(), kept=(), cap=1e-9, unbuffered=()):
     """A transient of the whole macro. With uic it starts from the initial conditions given, without an
     operating point, which suits a run that starts awake. A run that starts asleep takes its operating point
     with the initial conditions held (about two CPU-minutes of gmin stepping at tt): from uic, every node
     without a condition starts at 0 V and the first picoseconds kicked the rail by 130 mV."""
     level = bench.vdd()
-    lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + core_lines() + list(extra)
+    lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name, unbuffered=unbuffered) + core_lines() + list(extra)
     # Gear at reltol=5e-4: at 1e-3 the ss and sf runs stopped on their time step at the supply node. KLU
     # followed the same time points as the default solver here in three quarters of the time.
-    lines += [".option method=gear klu reltol=" + ("1e-4" if careful else "5e-4"), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE A device (rf_cal's
+    # bridges), which took the wake deck from 389 to 723 time points (wake bench at tt, extracted column).
+    # xtrtol keeps the 7 of every other run: 396 time points on that deck.
+    lines += [".option method=gear klu reltol=" + ("1e-4" if careful else "5e-4"), ".control", "set num_threads=1", "set xtrtol=7",
+              "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(map(vector, [*saved, *kept])), f"tran 100p {stop:.4g} 0 {cap:.4g}{' uic' if uic else ''}",
-              "wrdata wave.txt " + " ".join(map(vector, saved)), *after, ".endc"]
+              "wrdata wave.txt " + " ".join(map(vector, saved)), "rusage all", *after, ".endc"]
     return lines
 
 
@@ -97,14 +103,16 @@ def asleep(code, level):
 
 
 def sleep_then_access(code, sleep_cycles, written=None):
-    """Asleep at time 0 on the settled rail, SLEEP falls while CLK is low, then every word is read. With
-    written, cycle k after the wake also writes word k - 1 of it, the row read in the cycle before."""
-    pins = stimulus.Pins(INPUTS)
-    pins.set_bus("CODE", trim.BITS, 0, code)
-    pins.set("SLEEP", 0, 1)
-    pins.set("REP_D", 0, 1)
+    """Asleep at time 0 on the settled rail, the core wakes while CLK is low, then every word is read. With
+    written, cycle k after the wake also writes word k - 1 of it, the row read in the cycle before.
+
+    rf_cal drives SLEEP and CODE on its override, so SLEEP_REQ falls a cycle ahead of the wake and the clock
+    starts with the edge that samples it."""
+    pins = stimulus.Pins(SLEEPING)
+    cosim.override(pins, code)
     wake = rise(sleep_cycles) - bench.PERIOD / 2
-    pins.set("SLEEP", wake, 0)
+    for time, level in cosim.request([(0, 1), (wake, 0)]):
+        pins.set("SLEEP_REQ", time, level)
     reads = []
     cycles = WORDS + (written is not None)
     for index in range(cycles):
@@ -120,7 +128,7 @@ def sleep_then_access(code, sleep_cycles, written=None):
             pins.set_bus("WA", 4, start, index - 1)
             pins.set_bus("D", BITS, start, written[index - 1])
     stop = rise(sleep_cycles + cycles)
-    clock(pins, stop, first_cycle=sleep_cycles)  # the clock is stopped, low, while the macro sleeps
+    clock(pins, stop, first_cycle=sleep_cycles - cosim.LATENCY)  # stopped, low, for the rest of the sleep
     return pins, reads, stop
 
 
@@ -162,22 +170,35 @@ def sleep_run(name, stored, code, rail, sleep_cycles, written=None):
     """Asleep on the settled rail storing stored, woken and read; with written, that pattern is written
     behind the reads and the words the array holds at the end are returned as well."""
     level = bench.vdd()
-    saved = [f"q{bit}" for bit in range(BITS)] + ["vvss"]
+    saved = [f"q{bit}" for bit in range(BITS)] + ["vvss"] + TIMED
     if written is not None:
         saved += ["xcore.wden"] + [f"xcore.wwl{row}" for row in range(WORDS)]
     pins, reads, stop = sleep_then_access(code, sleep_cycles, written)
-    extra = bench.cell_states(stored, level, rail, prefix="xcore.", tag=name) + [f".ic v(vvss)={rail:.4f}"]
-    extra += asleep(code, level)
     where = bench.folder() / name
+    vvp, start = cosim.compile_rtl(where, code)
+    extra = bench.cell_states(stored, level, rail, prefix="xcore.", tag=name) + [f".ic v(vvss)={rail:.4f}"]
+    extra += asleep(code, level) + cosim.deck_lines(vvp, start, level)
     # A 5 ns cap on the step lets the quiet sleep, with the clock stopped, pass in fewer points. In the
     # write-and-read deck the 5 ns cap changed the number of points by 1%.
     values = simulate(f"rf16x16 {name} slept and read", where, pins, stop, saved, extra,
                       after=stored_words() if written is not None else (),
-                      kept=cell_vectors() if written is not None else (), cap=5e-9)
+                      kept=cell_vectors() if written is not None else (), cap=5e-9, unbuffered=cosim.PINS)
     read, time, signals = sampled(where, reads, saved)
     held = [int(value) for value in spice.finite(values, *(f"w{row}" for row in range(WORDS)))] if written is not None else None
     drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2)
-    return read, time, signals, drift, held
+    timing = sleep_timing(time, signals, code, level, rise(sleep_cycles))
+    return read, time, signals, drift, held, timing
+
+
+def sleep_timing(time, signals, code, level, first_access):
+    """rf_cal's SLEEP at the core against SLEEP_REQ and the clock (cosim.sleep_timing), with the time from
+    SLEEP falling to the CLK edge of the first access. CODE at the core must be the code at the end."""
+    timing = cosim.sleep_timing(time, signals["v(clk)"], signals["v(src_sleep_req)"], signals["v(sleep)"], level)
+    names = [f"v(code{bit})" for bit in range(trim.BITS)]
+    seen = waveform.word_at(time, signals, names, time[-1], level)
+    if seen != code:
+        raise spice.SimulationError(f"CODE at the core ends at {seen}, not at the override code {code}")
+    return timing | {"ws": first_access - timing["fell"]}
 
 
 def wden_after_wwl(time, signals, level, first_cycle=0):
@@ -186,6 +207,14 @@ def wden_after_wwl(time, signals, level, first_cycle=0):
     lines = [signals[f"v(xcore.wwl{row})"] for row in range(WORDS)]
     starts = [rise(first_cycle + row) for row in range(WORDS)]
     return figures.release_after_line(time, lines, signals["v(xcore.wden)"], starts, level)
+
+
+def timing_figures(timings):
+    """The SLEEP_REQ figures over the runs that slept: the worst of each."""
+    return {"t_ws_ns": min(timing["ws"] for timing in timings) * 1e9,
+            "sleep_req_cycles": max(timing["cycles"] for timing in timings),
+            "t_clk_sleep_ps": max(timing["after_edge"] for timing in timings) * 1e12,
+            "sleep_glitches": max(timing["glitches"] for timing in timings)}
 
 
 def checkerboard_run(code, rail, sleep_cycles):
@@ -201,8 +230,8 @@ def checkerboard_run(code, rail, sleep_cycles):
         active = pool.submit(write_run, board, code)
         first = pool.submit(sleep_run, "checkerboard_sleep", board, code, rail, sleep_cycles, expected["inverse"])
         written, time, signals = active.result()
-        slept, sleep_time, sleep_signals, first_drift, held = first.result()
-    last, _, _, last_drift, _ = sleep_run("inverse_sleep", held, code, rail, sleep_cycles)
+        slept, sleep_time, sleep_signals, first_drift, held, first_timing = first.result()
+    last, _, _, last_drift, _, last_timing = sleep_run("inverse_sleep", held, code, rail, sleep_cycles)
 
     reads = ([("checkerboard", "before", word, value) for word, value in written]
              + [("checkerboard", "after", word, value) for word, value in slept]
@@ -219,28 +248,30 @@ def checkerboard_run(code, rail, sleep_cycles):
         "transient_retries": len(RETRIED),
         "words_wrong": sum(1 for name, _, word, value in reads if value != expected[name][word]),
         "words_written_wrong": sum(1 for word, value in zip(expected["inverse"], held) if word != value),
-    }
+    } | timing_figures([first_timing, last_timing])
     return figures, reads, expected
 
 
-def simulate(title, where, pins, stop, saved, extra=(), uic=False, after=(), kept=(), cap=1e-9):
+def simulate(title, where, pins, stop, saved, extra=(), uic=False, after=(), kept=(), cap=1e-9, unbuffered=()):
     """A whole-macro transient, returning the values that it prints. Where ngspice still stops with
     'timestep too small', it is run once more at reltol=1e-4, at about twice the run time, and says so in the
     bench's log."""
     try:
-        values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, after=after, kept=kept, cap=cap)), where, "tran")
+        values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, after=after, kept=kept, cap=cap,
+                                                          unbuffered=unbuffered)), where, "tran")
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"{title}: the first run stopped on its time step, so it runs again at reltol=1e-4")
         RETRIED.append(title)
-        values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True, after=after, kept=kept, cap=cap)), where, "tran")
+        values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True, after=after, kept=kept,
+                                                          cap=cap, unbuffered=unbuffered)), where, "tran")
     return values
 
 
-def run(name, pins, stop, saved, extra=(), uic=False):
+def run(name, pins, stop, saved, extra=(), uic=False, unbuffered=()):
     where = bench.folder() / name
-    simulate(f"rf16x16 {name}", where, pins, stop, saved, extra, uic)
+    simulate(f"rf16x16 {name}", where, pins, stop, saved, extra, uic, unbuffered=unbuffered)
     return waveform.read_wrdata(where / "wave.txt", [vector(node) for node in saved])
 
 
@@ -287,29 +318,34 @@ def read_access():
 
 
 def wake(code, rail, sleep_cycles=3, setup=1e-9):
-    """Asleep on the settled rail, SLEEP falls setup before the CLK edge of a read of word 0."""
+    """Asleep on the settled rail, SLEEP_REQ falls setup before the CLK edge a cycle ahead of a read of
+    word 0, so rf_cal drops SLEEP just after that edge and the core wakes at its falling edge."""
     words = pattern.checkerboard(WORDS, BITS)
     level = bench.vdd()
-    pins = stimulus.Pins(INPUTS)
-    pins.set_bus("CODE", trim.BITS, 0, code)
-    pins.set("REP_D", 0, 1)
-    pins.set("SLEEP", 0, 1)
+    pins = stimulus.Pins(SLEEPING)
+    cosim.override(pins, code)
     pins.set("RE", 0, 1)
     falling = rise(sleep_cycles) - setup - stimulus.EDGE / 2
-    pins.set("SLEEP", falling, 0)
+    for time, value in cosim.request([(0, 1), (falling, 0)]):
+        pins.set("SLEEP_REQ", time, value)
     stop = rise(sleep_cycles + 1)
     clock(pins, stop)
+    where = bench.folder() / "wake"
+    vvp, start = cosim.compile_rtl(where, code)
     start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
     extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level)
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
-    saved = ["sleep", "vvss"] + [f"q{bit}" for bit in range(BITS)]
-    time, signals = run("wake", pins, stop, saved, extra)
-    drift = figures.rail_drift(time, signals["v(vvss)"], rail, falling)
+    extra += cosim.deck_lines(vvp, start, level)
+    saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)]
+    time, signals = run("wake", pins, stop, saved, extra, unbuffered=cosim.PINS)
+    timing = sleep_timing(time, signals, code, level, rise(sleep_cycles))
+    drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2)  # the core wakes as CLK falls
     outputs = [signals[name] for name in q_names()]
-    wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - 1e-9, stop - 0.1e-9, level)
+    wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - bench.PERIOD, stop - 0.1e-9, level)
     read = waveform.word_at(time, signals, q_names(), stop - 0.5e-9, level)
-    return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "t_ws_ns": (rise(sleep_cycles) - released) * 1e9,
-            "rail_drift_mv": drift * 1e3}
+    if abs(released - timing["fell"]) > 1e-12:
+        raise spice.SimulationError(f"SLEEP fell at {released:g} s and at {timing['fell']:g} s in two readings of one run")
+    return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "rail_drift_mv": drift * 1e3} | timing_figures([timing])
 
 
 def active_power(cycles=8):

@@ -46,14 +46,20 @@ class Pins:
         for bit in range(width):
             self.set(f"{name}{bit}", time, value >> bit & 1)
 
-    def lines(self, vdd, buffered, clock_pin="CLK"):
+    def lines(self, vdd, buffered, clock_pin="CLK", unbuffered=()):
         """A PWL source for each pin, driving the macro pin through a kit buffer (sg13g2_buf_4 for the clock).
+        A pin in unbuffered gets its source node src_NAME alone.
 
         The buffers run from the bench's own supply VBENCH, so that the macro's supply current is its own.
         """
+        unknown = set(unbuffered) - set(self.events)
+        if unknown:
+            raise KeyError(", ".join(sorted(unknown)))
         out = []
         for name, events in self.events.items():
             out.append(source_line(f"src_{name}", f"src_{name}", pwl(events, vdd)))
+            if name in unbuffered:
+                continue
             cell = "sg13g2_buf_4" if name == clock_pin else "sg13g2_buf_1"
             out.append(f"Xbuf_{name} {buffered(name)} src_{name} VBENCH VSS {cell}")
         return out
