@@ -8,7 +8,7 @@ BENCHES := checkerboard read_access sleep_leakage hold_margin replica_trim activ
 LOGIC := logic flow
 MODEL_CORNERS := tt ss ff sf fs
 
-.PHONY: test unit signoff pending sizing crossings blocks netlists layout plots $(BENCHES) $(LOGIC) cal-cases main
+.PHONY: test unit signoff pending sizing crossings blocks netlists layout plots $(BENCHES) $(LOGIC) cal-cases datasheet-plots main
 
 # main job: the whole-macro checkerboard with a long sleep at tt
 main: layout
@@ -28,6 +28,10 @@ layout:
 
 plots: layout
 	$(KLAYOUT) -r layout/plot_column.py
+
+# the datasheet's curves, from the model runs of cal-cases and the last signoff run
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py build/model_runs build/signoff/rf16x16/spec
 
 pending:
 	@echo "Open items (signoff/pending):"

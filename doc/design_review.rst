@@ -1,8 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the plan's review, its severity, the fix and the test or run that covers it. Rows marked
-*not built* wait for the model or the calibration logic, and stand in ``signoff/pending``.
+Each finding of the plan's review, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +25,8 @@ Each finding of the plan's review, its severity, the fix and the test or run tha
    * - 3
      - CAL_ERR did not block sleep
      - high
-     - rf_cal holds SLEEP low while CAL_ERR is set
-     - *not built*: logic bench case with DET stuck at fail
+     - rf_cal holds SLEEP low while CAL_ERR is set (``rtl/rf_cal.sv``)
+     - Row ``logic_failures``: the case of ``rtl/tb/rf_cal_tb.sv`` with DET stuck at fail checks CAL_ERR, CODE 255 and SLEEP low for 100 cycles of SLEEP_REQ high; planted fault ``tests/faults/cal_bit_kept_on_loss.patch``
    * - 4
      - CI could not finish on two cores
      - high
@@ -51,8 +50,8 @@ Each finding of the plan's review, its severity, the fix and the test or run tha
    * - 8
      - Cell supply in sleep follows VDD
      - medium
-     - Ripple guard band and recalibration on CAL_START
-     - *not built*: model's code error against ripple
+     - Ripple guard band and recalibration on CAL_START; the datasheet allows 50 mV of VDD change after calibration
+     - Project row ``model_ripple_holds`` (the model's array holds at the calibrated code after a 50 mV step down, five corners); the code error for 50 mV up and down printed by the model bench
    * - 9
      - Replica of larger devices does not track the array cell
      - medium
@@ -61,8 +60,8 @@ Each finding of the plan's review, its severity, the fix and the test or run tha
    * - 10
      - Reset while data is held destroyed the array
      - medium
-     - Calibration only after power-on reset or CAL_START
-     - *not built*: logic bench case with a reset after calibration
+     - Calibration only after power-on reset or CAL_START; a functional reset (FUNC_RST_N) keeps CODE and the status
+     - Row ``logic_failures``: the cases of ``rtl/tb/rf_cal_tb.sv`` with a functional reset after calibration (CODE kept, no trial) and during one (abandoned, SLEEP low)
    * - 11
      - Wake target counted a full cycle and no read
      - medium
@@ -72,7 +71,7 @@ Each finding of the plan's review, its severity, the fix and the test or run tha
      - Model and transistors compared at different codes
      - medium
      - Model leakage taken at the transistors' calibrated code
-     - *not built*: row ``model_leakage``
+     - Row ``model_leakage`` (model bench, tt), with ``model_code`` printed beside ``cal_code`` at every corner
 
 Second review
 -------------
@@ -87,12 +86,12 @@ Second review
      - Covered by
    * - 1
      - The one-sided replica loses margin at fs, and only tt has a mismatch run
-     - The split-offset replica fails at an array cell supply of 0.46 to 0.50 V at every corner (doc/sizing.md). A nominal-SNM row at every corner is not built yet
-     - Listed in ``signoff/pending``
+     - The split-offset replica fails at an array cell supply of 0.52 to 0.65 V over the corners and crossings (doc/sizing.md), and the nominal hold SNM at the calibrated code is held at every corner to 50 mV plus three sigma of the tt mismatch run
+     - Project row ``hold_margin_every_corner`` (at least 163 mV, five corners)
    * - 2
      - SLEEP_REQ has no timing against accesses
-     - rf_ctrl latches SLEEP while CLK is low, so a change never cuts an access. The SLEEP_REQ sequence of rf_cal is not built yet
-     - Listed in ``signoff/pending``
+     - rf_cal registers SLEEP from SLEEP_REQ on CLK rising and rf_ctrl latches it while CLK is low, so a request sampled at edge n sleeps or wakes the core from the falling edge of cycle n and the first access after wake is allowed at edge n+1 (doc/datasheet.md)
+     - Row ``logic_failures`` (cycle checks in ``rtl/tb/rf_cal_tb.sv``); rows ``sleep_req_one_cycle``, ``sleep_falls_before_read`` and the two ``sleep_no_glitch`` rows on the wake and checkerboard benches, which take SLEEP from rf_cal through d_cosim
    * - 3
      - bits_ok could reach 512 with data lost in sleep
      - Fixed: a bit counts only when every read of it, before and after the sleep, is correct
@@ -142,8 +141,8 @@ Review of the first landing and of the revised plan
    * - P2
      - Benches that take SLEEP from rf_cal could not start asleep
      - high
-     - *not built*: rf_cal starts asleep under the override at reset
-     - Rows ``sleep_rail_held`` and ``sleep_rail_held_wake`` already fail a sleeping bench whose rail moves more than 20 mV
+     - With CODE_OVR_EN high during RST_N, rf_cal sets CAL_DONE at once, takes CODE from CODE_OVR and gives SLEEP the value of SLEEP_REQ without a clock edge; the checkerboard and wake benches start asleep under it, with CODE from the transistor search
+     - Rows ``sleep_rail_held`` and ``sleep_rail_held_wake`` (rail within 20 mV), ``sleep_no_glitch_wake`` and ``sleep_no_glitch_checkerboard``; the override case of ``rtl/tb/rf_cal_tb.sv`` (row ``logic_failures``)
    * - P3
      - The CPU budget had no margin over the whole-macro runs
      - medium

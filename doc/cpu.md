@@ -69,6 +69,20 @@ A search took about 60 CPU-s at tt with six bits. The array's current on 21 oper
 
 The footer's current was then a DC sweep of rf_footdrv and sixteen slices at every trial code, 4.4 s each, of which 3.1 s went into reading the netlist. The clamp groups join the forced rail to VSS in parallel with their gates at the rails, so the current at any code is the current at code 0 plus what each set bit adds alone. One ngspice run now sweeps code 0 and each bit alone, with the code sources altered between sweeps, and the search sums them. The rail at the calibrated code is then taken once more from a sweep of the footer at that very code, and the search fails if the two disagree by more than 1 mV. The check step repeats the last code that held, whose trial deck is the same one, so its verdict is reused. A search now takes 53 CPU-s at tt (schematic, development run).
 
+## Model, logic and flow
+
+These came in after the runs above, and their CPU time was taken from their own runs, not yet from a CI run:
+
+| Bench | Where | CPU (s) | Run |
+|---|---|---|---|
+| model | tt, ss, ff, sf, fs | 82.7, 84.4, 61.9, 87.5, 88.9 | `make cal-cases` on revision c500f3f |
+| logic | one run | 0.3 | `signoff sim ... logic` on c500f3f |
+| flow | one run | 146.8 (109 s wall) | `signoff sim ... flow` on c500f3f |
+
+About a minute of each model run is the transistor search that it is compared with. The planted model fault reruns the model bench at the five corners, so the model costs about 14 CPU-min in CI and the flow about 2.5, within the 20 CPU-min that the plan keeps for them.
+
+The checkerboard's sleep runs and the wake bench now take SLEEP from rf_cal through d_cosim. Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, which nearly doubled the time points, and `set xtrtol=7` restores them (doc/failures.md). The wake transient at tt then took 1910 iterations against 1881 without rf_cal, and each sleep run of the checkerboard gains about 55 time points (2.5%) for the extra clock edge that samples SLEEP_REQ. The operating point of a run that starts asleep took 461 iterations against 383. The checkerboard at tt took 2119 CPU-s with rf_cal (`signoff sim ... checkerboard --corner tt` on the revision that added it, 92221fe, on a shared machine), against 2435 in the CI run of c37c1fc and 1836 in that of 635711d.
+
 ## Attempts at the budget
 
 1. The bench set: macro_typical folded into the checkerboard, which now runs once at tt with the long sleep, and time-step stops cured so that no transient runs twice. This removed a whole-macro corner and the reruns at ss and sf.

@@ -132,3 +132,19 @@ After the trials took Gear, `tools/core_op.py tt` at code 6 (schematic) ended wi
 At tt, ss and sf the whole sleeping core folded the replica over at the calibrated code (`tools/core_op.py`, revision 635711d, schematic), while the search had put the composed rail 0.1 to 0.6 mV below the loss rail. The array's current comes from one slow ramp of the rail with the replica on it, and in that ramp the replica lost its 1 at 0.6453 V at tt, where the push of the array and replica fell from 215 to 172 pA (0.4925 V at ss and 0.5120 V at sf). The search read that current on a 10 mV grid and interpolated linearly between 0.64 V, where the replica held, and 0.65 V, where it had folded, so the composed rail of code 6 (0.6466 V) belonged to a replica that had already folded. With the replica holding, the same code settles at 0.6596 V, 13 mV higher and past the loss rail. At ff and fs the composed rail lay below the fold, and there the core agreed with the search. The replica also folds in the array's ramp up to 1.9 mV below the loss rail of its own ramp (ss), and a whole core that sleeps as long as it likes folds it there.
 
 Fix: the search takes the array's current with the replica holding (rail.holding_push: from 2 mV below the fold upwards, a straight line fitted to the 18 mV below that), and a rail at or above the fold in the array's ramp counts as lost without a trial, as a rail above the loss rail already did (calibrate.loss_limit, also in replica_trim's one-weaker check). The calibrated codes on the schematic moved from 6 to 7 at tt, 55 to 58 at ss and 34 to 35 at sf, and stayed 25 and 3 at ff and fs (doc/sizing.md).
+
+## The trial sleep of 2^24 cycles was too short at ss
+
+The first cut of rf_cal slept each trial for 2^24 cycles (168 ms). The model bench put the rail's settling at ss 0 C at 63.7 ms from VSS to 5 mV below its settled value at the calibrated code (`signoff sim ... model --corner ss`, extracted column), so that sleep was only 2.6 times the settling time against the factor of three that the plan asks for. Fix: WAIT_LOG2 is 25 (335.5 ms a trial, 5.3 times the settling time, about 3.0 s for a whole calibration), and the project row `model_wait_margin` holds the margin at every corner.
+
+## The sleeping array's operating point at tt held half its bits
+
+`bench.sleeping_column`, the operating point of the sleeping array with the rail forced, landed at tt on a state that holds 128 of the 256 written bits, and raised, when the model bench asked it for the sleep current at the calibrated rail. sleep_leakage runs it at ff only, where it holds the written state or its inverse. Fix: the model bench takes the same figure from `bench.sleeping_supply`, a 0.1 ms transient from the written states with the replica as it settles asleep. It gives 2.499 nA at the tt rail of that run. With 2 ms the replica slid over its fold at ss, where the calibrated rail lies within a millivolt of it, so the run stays short.
+
+## SLEEP from rf_cal glitched low at time 0
+
+When SLEEP first came from rf_cal through d_cosim, the core saw SLEEP low from the operating point until the first event step, because d_cosim gives every output 0 until then, and a run that starts asleep woke for that moment. Fix: each bench first runs rf_cal alone in Icarus to read its outputs at time 0 (with the override, SLEEP high and CODE from CODE_OVR), and the generated wrapper inverts every output that starts high, which the deck inverts back (`rfmeas/cosim.py`). The rows `sleep_no_glitch_wake` and `sleep_no_glitch_checkerboard` count any other crossing of SLEEP at the core.
+
+## XSPICE devices doubled the whole-macro time points
+
+With the d_cosim instance and its bridges in the deck, ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log). The wake transient at tt went from 1881 to 3433 iterations (389 to 723 points accepted). `.option trtol` does not undo it. Fix: `set xtrtol=7` in the control block of every whole-macro deck, after which the same run took 1910 iterations and 396 points.

@@ -1,0 +1,156 @@
+# rf16x16 datasheet
+
+rf16x16 is a 16-word by 16-bit two-port register file on IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, 0 to 85 C) for always-on logic that keeps its state between samples. One port writes and one port reads in every cycle of one clock. Between accesses the array sleeps on a virtual ground rail (VVSS) held up by a binary-weighted NMOS and PMOS clamp in the footer of every column, which cuts the array's leakage while every cell keeps its data. The clamp's code is found by the macro itself after power-on: the calibration state machine rf_cal sleeps a handicapped replica cell at trial codes and keeps the weakest code at which the replica still holds.
+
+Every figure below names the run that made it and says whether it comes from the model, from the schematic, or from a bench with the drawn column extracted (the other blocks as schematics).
+
+## Block diagram
+
+```
+        WA[3:0] WE D[15:0]                          RA[3:0] RE
+            |                                          |
+   +--------v---------+                       +--------v---------+
+   | rf_rowdec (write)|                       | rf_rowdec (read) |
+   +--------+---------+                       +--------+---------+
+            | WWL[15:0]                                | RWL[15:0]
+   +--------v------------------------------------------v---------+     +---------+
+   | 16 x rf_column: 16 x 8T cell, precharge, keeper, sense,      +-SO->| rf_dout +--> Q[15:0]
+   | write drivers, footer slice (clamp groups and active path)   |     +---------+
+   +-----------------------------+-------------------------------+
+                                 | VVSS
+   +-------------+   CODE[7:0]  +v---------------+   +----------------------+
+   |   rf_cal    +------------->| rf_footdrv      |   | rf_replica, detector +--DET--+
+   | (RTL, stock |   SLEEP ---->+-----------------+   +----------^-----------+       |
+   |  flow)      +--REP_WE, REP_D, DET_EN-------------------------+                   |
+   |             |<--------------------------------------------------------------------+
+   +------^------+
+   RST_N FUNC_RST_N CAL_START SLEEP_REQ CODE_OVR_EN CODE_OVR[7:0]
+```
+
+rf_ctrl (not drawn above) buffers CLK, latches the inputs while CLK is low, times precharge, the write release and the output latch, and latches SLEEP while CLK is low so that a change of SLEEP never cuts an access.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | in | clock of both ports and of rf_cal, 100 MHz bench clock |
+| WE, WA[3:0], D[15:0] | in | write enable, address and data, taken while CLK is low and held while it is high |
+| RE, RA[3:0] | in | read enable and address, taken while CLK is low |
+| Q[15:0] | out | read data; changes once in a read cycle and holds through write-only and idle cycles |
+| RST_N | in | power-on reset, asynchronous, active low; a calibration starts when it is released |
+| FUNC_RST_N | in | functional reset, asynchronous, active low; keeps the calibrated code |
+| CAL_START | in | recalibration request, one cycle high |
+| SLEEP_REQ | in | sleep request |
+| CODE_OVR_EN, CODE_OVR[7:0] | in | override of the calibrated code, sampled while RST_N is low |
+| CAL_DONE, CAL_ERR, CAL_FLOOR | out | calibration status |
+| CODE_OUT[7:0] | out | the clamp code in use |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core and are not pins of the macro.
+
+## Modes
+
+**Active.** The footer's active path is on and VVSS sits at VSS. A write and a read can take place in the same cycle. A read of the word written in the same cycle is not characterised, and the benches read a word one cycle after it is written at the earliest.
+
+**Sleep.** With SLEEP_REQ high, rf_cal raises SLEEP, the footer's active path turns off and the clamp groups selected by CODE hold VVSS up, where the array's leakage and the clamp's current balance. Every word line is held low, both write bitlines are held high and the read bitlines are held low. No access is allowed while the macro sleeps. The data are kept.
+
+**Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so a calibration overwrites the array's contents in effect, and the array must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it, and the macro then stays awake with CAL_DONE low until a CAL_START completes a new one. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
+
+**Override.** With CODE_OVR_EN high while RST_N is low, no calibration runs. CAL_DONE is set at once, CODE and CODE_OUT take CODE_OVR, and SLEEP takes the value of SLEEP_REQ without a clock edge, so that a part can start asleep. After the release SLEEP follows SLEEP_REQ through its register, with no step at the release. SLEEP_REQ and CODE_OVR must be steady around the release. A CAL_START after an override calibrates as usual.
+
+## Timing
+
+| Event | Cycles | ns at 100 MHz |
+|---|---|---|
+| SLEEP_REQ high sampled at CLK rising edge n | SLEEP rises just after edge n, and the core sleeps from the falling edge of cycle n, after that cycle's access | 5 after edge n |
+| SLEEP_REQ low sampled at edge n | SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1 | first access 10 after edge n |
+| One calibration trial | 2^25 + 5 | 335.5 ms |
+| Calibration after the release of RST_N | 9 (2^25 + 5) + 2 | 3020 ms |
+| Calibration after CAL_START sampled at edge n | 9 (2^25 + 5) | 3020 ms |
+
+The trial sleep of 2^25 cycles is 5.3 times the rail's settling time at ss 0 C, 63.7 ms from VSS to 5 mV below the settled rail at the calibrated code (model, `make cal-cases` on revision c500f3f). The model's settling times at the other corners are 5.4 ms (tt), 0.027 ms (ff), 4.8 ms (sf) and 0.29 ms (fs).
+
+rf_cal is routed through the kit's stock OpenROAD flow (`signoff sim signoff/rf16x16.toml flow`) with a 10 ns clock, 4 ns of input and output delay and 5% derate. After routing, the worst setup slack is 3.95 ns and the worst hold slack 0.060 ns over the slow (1.08 V 125 C) and fast (1.32 V -40 C) libraries, with no violation left after detailed routing.
+
+SLEEP_REQ is a synchronous input of rf_cal, timed by the flow with 4 ns of input delay after CLK rising. In the wake bench with rf_cal, SLEEP at the core fell 274 to 326 ps after the edge that sampled SLEEP_REQ low and 9.55 to 9.65 ns before the read's edge, and the read after it was correct at every corner.
+
+## Electrical characteristics
+
+Bench figures are from the clean-clone CI run of revision c37c1fc (`signoff run signoff/rf16x16.toml`, its spec/table.md), with the drawn column extracted and SLEEP from a bench source. The rows marked "with rf_cal" are from `signoff sim signoff/rf16x16.toml wake --corner CORNER` on revision 92221fe, where SLEEP comes from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The sleep currents and the model's figures are from the model bench on revision c500f3f (`make cal-cases`), whose transistor search is the same one. Both revisions have the same circuits.
+
+| Figure | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|
+| Supply (V), temperature (C) | 1.20, 25 | 1.08, 0 | 1.32, 85 | 1.08, 0 | 1.08, 85 | |
+| Calibrated clamp code | 7 | 35 | 25 | 34 | 3 | extracted |
+| Sleep rail at the code (V) | 0.639 | 0.491 | 0.737 | 0.509 | 0.516 | extracted |
+| Replica loss rail (V) | 0.647 | 0.494 | 0.740 | 0.513 | 0.524 | extracted |
+| Array hold SNM at the code, nominal (mV) | 228 | 255 | 214 | 204 | 229 | extracted |
+| Sleep current from VDDA at the code, array and replica (nA) | 2.42 | 0.219 | 144.5 | 0.901 | 9.82 | extracted |
+| Same, model (nA) | 2.38 | 0.225 | 131.8 | 0.852 | 9.77 | model |
+| Model's own calibrated code | 5 | 60 | 21 | 28 | 2 | model |
+| Rail settling time at the code (ms) | 5.4 | 63.7 | 0.027 | 4.8 | 0.29 | model |
+| Read access, CLK pin to Q (ns) | | 2.09 (0 C), 2.08 (85 C) | | | | extracted |
+| Wake to first valid read, from rf_cal's SLEEP falling (ns) | 11.01 | 11.78 | 10.66 | 11.37 | 11.36 | extracted, with rf_cal |
+| SLEEP at the core falling before the read's CLK edge (ns) | 9.62 | 9.55 | 9.65 | 9.59 | 9.60 | extracted, with rf_cal |
+| CLK edge to SLEEP falling at the core (ps) | 289 | 326 | 274 | 300 | 301 | extracted, with rf_cal |
+| Write release after the word line (ps) | 334 | 523 | 251 | 433 | 425 | extracted |
+| Peak active VVSS (mV) | 20 | 15 | 28 | 20 | 17 | extracted |
+
+- Active power with both ports toggling every cycle at 100 MHz, tt: 237.5 uW (extracted).
+- Sleep current over the ungated array at ff 85 C: 39.3% (144.5 nA against 367.5 nA, extracted).
+- Array hold SNM at the calibrated code over 30 seeded mismatch samples at tt: mean 228 mV, sigma 16.5 mV, 179 mV at mean minus 3 sigma (extracted). No sample raised CAL_FLOOR or CAL_ERR.
+- The sleep currents count what VDDA delivers to the array and the replica. The leakage of the decoders, control and outputs from VDD is not characterised. At tt most of the array's current is gate tunnelling of the read device of cells that store 0, which flows to VSS and which the footer does not gate.
+
+The curves are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`): the rail and current against code and the search trace from the model runs of `make cal-cases` on revision c500f3f, the butterfly and the read from the CI run of c37c1fc.
+
+![Sleep rail and current against the clamp code](datasheet_rail_current.png)
+
+The rail against code is the transistors' composed rail (array, replica and footer by Kirchhoff's law, solid) and the model's (dashed). The transistors' sleep current is taken at the calibrated code only (dots).
+
+![Hold butterfly at the calibrated rail](datasheet_butterfly.png)
+
+![Read of two words at ss 0 C](datasheet_read.png)
+
+## Supply ripple after calibration
+
+The cell supply in sleep follows VDD, so a VDD change after calibration moves the rail at the calibrated code. The model (revision c500f3f, `make cal-cases`) steps VDD by 50 mV either way after calibration:
+
+| Corner | Code error, VDD 50 mV up | Code error, 50 mV down | Hold SNM at the old code, 50 mV down (mV) |
+|---|---|---|---|
+| tt | -1 | +1 | 214.8 |
+| ss | -8 | +8 | 240.1 |
+| ff | -2 | +3 | 196.6 |
+| sf | -4 | +4 | 187.5 |
+| fs | -2 | +4 | 210.0 |
+
+The array holds at every corner after a 50 mV step down, with a nominal hold SNM above three sigma of the tt mismatch run (112.5 mV, with the sigma of 37.5 mV that the schematic mismatch run gave). VDD may therefore move by up to 50 mV after calibration. A larger change calls for a recalibration (CAL_START).
+
+## Calibration errors
+
+- **CAL_ERR** is raised with CAL_DONE when the check step at the result fails, which includes the case where even code 255 loses the replica. CODE and CODE_OUT are then 255, and SLEEP stays low whatever SLEEP_REQ does, so the macro stays awake and keeps its data at the cost of its leakage. A CAL_START or a power-on reset tries again.
+- **CAL_FLOOR** is raised with CAL_DONE when code 0 still holds the replica. The macro then sleeps at code 0, on the highest rail the footer allows. At ss 1.32 V 0 C (a crossing of the ranges, outside the corners) the calibration ends at code 0 on the schematic, and the replica loses its 1 even there (doc/crossings.md).
+
+![Model calibration search at tt](datasheet_search.png)
+
+The search trace is the model's at tt: each trial's settled rail against the replica's loss rail.
+
+## Layout
+
+The column is drawn in KLayout from the kit's PCells (`layout/rf_column.py`). One column measures 5.9 um by 151.9 um, so the sixteen columns take 94.4 um by 151.9 um, or 14,336 um², before the decoders, control and outputs, which are not drawn.
+
+![rf_column layout](rf_column_layout.png)
+
+## Comparison with the kit's SRAM macros
+
+The kit's smallest two-port macro, RM_IHPSG13_2P_64x32_c2 (64 words of 32 bits), lists these figures in its datasheet (sections Timing Characteristics, Power Characteristics and the header):
+
+| Figure | RM_IHPSG13_2P_64x32_c2 | rf16x16 |
+|---|---|---|
+| Bits | 2048 | 256 |
+| Area | 52,621 um² | 14,336 um² for the sixteen drawn columns, periphery not drawn |
+| Clock to data out, slow | 5.28 ns (1.08 V 125 C) | 2.09 ns (ss 1.08 V 0 C), 2.08 ns (85 C) |
+| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | not run at tt |
+| Leakage, typical | 39.9 nW, 19.5 pW a bit | 2.9 nW asleep from VDDA, 11.4 pW a bit, periphery not counted |
+| Dynamic power, typical | 29.6 uW/MHz | 2.4 uW/MHz, both ports every cycle |
+
+The kit's macro is characterised at 125 C and -55 C, outside this macro's range, and its leakage counts the whole macro. rf16x16 has far fewer bits, so its periphery weighs more a bit than the kit's.
