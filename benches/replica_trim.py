@@ -1,9 +1,10 @@
-"""The replica holds at the calibrated code and loses its 1 one code weaker, each from its settled rail."""
+"""The replica holds at the calibrated code and loses its 1 one code weaker, each from its settled rail, and the
+array cell's hold SNM at that code."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from rfmeas import bench, calibrate, pattern, waveform  # noqa: E402
+from rfmeas import bench, calibrate, holdsnm, pattern, waveform  # noqa: E402
 
 
 def main():
@@ -17,6 +18,7 @@ def main():
         # Both are taken again here, in folders of their own, rather than read back from the search.
         det_code = bench.replica_after_sleep(found["rail"], "at_code")
         figures["holds_at_code"] = int(waveform.logic_value(det_code, level) == 1)
+        figures["snm_mv"] = min(holdsnm.hold_snm(found["rail"], "snm")) * 1e3
         try:
             weaker = calibrate.rail_at(found, code - 1)
         except ValueError:

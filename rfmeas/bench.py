@@ -142,35 +142,58 @@ def footer_current(code, name):
     return data[:, 0], data[:, 1]
 
 
+# Settings of the per-slice footer sweep, as codes: every group off, every A group on, every B group on,
+# and every B and C group on.
+SLICE_SWEEPS = {"off": 0x00, "groups_a": 0x80, "groups_b": 0x70, "groups_bc": 0x7F}
+
+
 def footer_units(name):
     """The footer's current over a forced rail at code 0 and at each code bit alone, from one ngspice run.
 
     The clamp groups join the forced rail to VSS in parallel, and their gates sit at the rails, so the current
-    at any code is the current at code 0 plus what each of its bits adds alone (footer_sum). One run with the
-    code sources altered between sweeps loads the netlist once instead of once for every trial code.
+    at any code is the current at code 0 plus what each of its bits adds alone (footer_sum). Each slice hangs
+    on the rail through an ammeter of its own, so four sweeps (SLICE_SWEEPS) give what every group of every
+    slice adds, with its own mismatch, and bit_units sums them by the clamp's wiring. One run loads the
+    netlist once for all four.
     """
     level = vdd()
     where = folder() / name
     lines = [f"Vdd VDD 0 {level}", "Vss VSS 0 0", "Vforce VVSS 0 0"] + footer_lines(0, level)
-    lines += [f"XSLICE{column} VVSS FON {' '.join(CLAMP_GX[column])} VSS rf_footslice" for column in range(16)]
+    for column in range(16):
+        lines += [f"Vslice{column} VVSS VVSS{column} 0",
+                  f"XSLICE{column} VVSS{column} FON {' '.join(CLAMP_GX[column])} VSS rf_footslice"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for bit in [None, *range(trim.BITS)]:
-        if bit is not None:
-            lines += [f"alter vcode{previous} = 0" for previous in [bit - 1] if previous >= 0] + [f"alter vcode{bit} = {level}"]
-        label = "code0" if bit is None else f"bit{bit}"
-        lines += [f"dc vforce 0 {level:.3f} 0.005", "let sunk = -i(vforce)", f"wrdata {label}.txt sunk"]
+    meters = " ".join(f"i(vslice{column})" for column in range(16))
+    for label, code in SLICE_SWEEPS.items():
+        lines += [f"alter vcode{bit} = {level if code >> bit & 1 else 0}" for bit in range(trim.BITS)]
+        lines += [f"dc vforce 0 {level:.3f} 0.005", f"wrdata {label}.txt {meters}"]
     lines.append(".endc")
-    spice.run(deck("rf16x16 footer at code 0 and at each bit alone", lines), where, "sweep")
-    units = {}
-    for bit in [None, *range(trim.BITS)]:
-        label = "code0" if bit is None else f"bit{bit}"
+    spice.run(deck("rf16x16 footer slices with every group off and on", lines), where, "sweep")
+    volts, slices = None, {}
+    for label in SLICE_SWEEPS:
         data = np.loadtxt(where / f"{label}.txt", skiprows=1, ndmin=2)
-        if data.shape[1] != 2 or len(data) < 2:
+        if data.shape[1] != 17 or len(data) < 2 or not np.all(np.isfinite(data)):
             raise spice.SimulationError(f"the footer sweep {label} in {where} is not complete")
-        units[0 if bit is None else 1 << bit] = (data[:, 0], data[:, 1])
-    volts = units[0][0]
-    if any(len(sweep[0]) != len(volts) or np.any(sweep[0] != volts) for sweep in units.values()):
-        raise spice.SimulationError(f"the footer sweeps in {where} do not share one rail grid")
+        if volts is None:
+            volts = data[:, 0]
+        elif len(data) != len(volts) or np.any(data[:, 0] != volts):
+            raise spice.SimulationError(f"the footer sweeps in {where} do not share one rail grid")
+        slices[label] = data[:, 1:]
+    return bit_units(volts, slices)
+
+
+def bit_units(volts, slices):
+    """footer_units from the current of each slice (one column a slice) in the settings of SLICE_SWEEPS: code 0's
+    total, and for each bit that total plus what the groups wired to the bit's select line add."""
+    off = slices["off"]
+    added = {"GA": slices["groups_a"] - off, "GB": slices["groups_b"] - off, "GC": slices["groups_bc"] - slices["groups_b"]}
+    units = {0: (volts, off.sum(axis=1))}
+    for bit in range(trim.BITS):
+        wired = [(pin, column) for column, lines in enumerate(CLAMP_GX) for pin, line in zip(("GA", "GB", "GC"), lines)
+                 if line == f"G{bit}"]
+        if not wired:
+            raise ValueError(f"no clamp group is wired to G{bit}")
+        units[1 << bit] = (volts, units[0][1] + sum(added[pin][:, column] for pin, column in wired))
     return units
 
 

@@ -116,3 +116,44 @@ def test_footer_sum_without_a_bit_fails():
     del units[1 << 6]
     with pytest.raises(KeyError):
         bench.footer_sum(units, 0b1000000)
+
+
+# FOOTER UNITS FROM THE SLICES
+
+def slice_sweeps(add_a, add_b, add_c, off=1e-12):
+    """Per-slice currents of the four settings, where each slice's A, B and C groups add the given amperes."""
+    points = len(VOLTS)
+    base = np.full((points, 16), off)
+    return {"off": base, "groups_a": base + np.array(add_a), "groups_b": base + np.array(add_b),
+            "groups_bc": base + np.array(add_b) + np.array(add_c)}
+
+
+def test_bit_units_follow_the_wiring():
+    add_a = [8e-9] * 16
+    add_b = [4e-9 + 1e-11 * column for column in range(16)]
+    add_c = [1e-9 * (column + 1) for column in range(16)]
+    units = bench.bit_units(VOLTS, slice_sweeps(add_a, add_b, add_c))
+    off = 16e-12
+    assert units[0][1][0] == pytest.approx(off)
+    assert units[128][1][0] == pytest.approx(off + 16 * 8e-9)
+    assert units[64][1][0] == pytest.approx(off + sum(add_b[0:8]))      # G6 on the B groups of columns 0 to 7
+    assert units[16][1][0] == pytest.approx(off + sum(add_b[12:14]))    # G4 on columns 12 and 13
+    assert units[8][1][0] == pytest.approx(off + sum(add_c[0:8]))       # G3 on the C groups of columns 0 to 7
+    assert units[1][1][0] == pytest.approx(off + add_c[14])             # G0 on column 14 alone
+
+
+def test_bit_units_keep_b_and_c_apart():
+    # B groups that add more than C groups in the same columns, and the other way round
+    heavy_b = bench.bit_units(VOLTS, slice_sweeps([0.0] * 16, [5e-9] * 16, [1e-9] * 16))
+    heavy_c = bench.bit_units(VOLTS, slice_sweeps([0.0] * 16, [1e-9] * 16, [5e-9] * 16))
+    assert heavy_b[64][1][0] - heavy_b[0][1][0] == pytest.approx(8 * 5e-9)
+    assert heavy_b[8][1][0] - heavy_b[0][1][0] == pytest.approx(8 * 1e-9)
+    assert heavy_c[64][1][0] - heavy_c[0][1][0] == pytest.approx(8 * 1e-9)
+    assert heavy_c[8][1][0] - heavy_c[0][1][0] == pytest.approx(8 * 5e-9)
+
+
+def test_bit_units_need_every_setting():
+    sweeps = slice_sweeps([0.0] * 16, [0.0] * 16, [0.0] * 16)
+    del sweeps["groups_bc"]
+    with pytest.raises(KeyError):
+        bench.bit_units(VOLTS, sweeps)

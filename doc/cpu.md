@@ -95,4 +95,9 @@ The checkerboard's sleep runs and the wake bench now take SLEEP from rf_cal thro
    - active_power averages two periods of its four-cycle pattern (8 cycles) instead of 20 cycles: 237.5 uW against 237, 6.8 CPU-min against 15.7.
    - Options that change the time points were measured on the first 45 ns of the write-and-read deck at reltol 5e-4. trtol 12 saved 13% of the iterations and moved Q and WDEN crossings by 5 to 13 ps, trtol 20 saved 23% and moved them by up to 33 ps. vntol 1e-5, abstol 1e-10 and rshunt 1e12 left the iterations within 2%. None was taken, because the crossings that the rows judge moved by more than the savings justify.
 
+5. Work done twice, after the model and the flow came in:
+   - The footer's current for the search came from nine DC sweeps of the whole footer (code 0 and each bit alone). Each slice now hangs on the forced rail through an ammeter of its own, so four sweeps (every group off, every A group on, every B group on, every B and C group on) give what each group of each slice adds, with its own mismatch, and the bits are summed by the clamp's wiring (bench.bit_units). At tt on the schematic the sweep took 8.2 CPU-s against 17.1, and every bit's current agreed with the nine sweeps within 1.1e-5 of its value. A search of replica_trim at tt (extracted column) took 40 CPU-s against about 60, with the same code, rails and figures.
+   - The project rows on Q's crossings ran read_access once more at plain ss, which is the same condition as ss at 0 C (2.08505 ns in both runs of c37c1fc). They are now taken at 0 and 85 C with the read_access row.
+   - The nominal hold SNM at every corner (hold_margin_every_corner) ran hold_margin once at each corner beside its 30 mismatch samples, each run with a search of its own. replica_trim, which searches at every corner anyway, now prints the same SNM (228.144 mV at tt, as hold_margin gave), and the row takes it from there.
+
 After attempt 4 a checkerboard corner still needs 50 cycles at about 35 CPU-s a cycle, about 30 CPU-min with its calibration and two operating points, so the five corners alone take about 150 CPU-min, nearly the whole budget. Meeting the budget needs about 1.45 times less CPU for the whole run (230.6 CPU-min against 160) than this bench set and ngspice give. The budget stays in `signoff/pending` with these four attempts.

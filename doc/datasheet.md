@@ -54,7 +54,7 @@ SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core and are 
 
 **Sleep.** With SLEEP_REQ high, rf_cal raises SLEEP, the footer's active path turns off and the clamp groups selected by CODE hold VVSS up, where the array's leakage and the clamp's current balance. Every word line is held low, both write bitlines are held high and the read bitlines are held low. No access is allowed while the macro sleeps. The data are kept.
 
-**Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so a calibration overwrites the array's contents in effect, and the array must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it, and the macro then stays awake with CAL_DONE low until a CAL_START completes a new one. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
+**Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so the array's contents are lost in a calibration and must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it, and the macro then stays awake with CAL_DONE low until a CAL_START completes a new one. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
 
 **Override.** With CODE_OVR_EN high while RST_N is low, no calibration runs. CAL_DONE is set at once, CODE and CODE_OUT take CODE_OVR, and SLEEP takes the value of SLEEP_REQ without a clock edge, so that a part can start asleep. After the release SLEEP follows SLEEP_REQ through its register, with no step at the release. SLEEP_REQ and CODE_OVR must be steady around the release. A CAL_START after an override calibrates as usual.
 
