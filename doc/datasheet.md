@@ -76,7 +76,7 @@ SLEEP_REQ is a synchronous input of rf_cal, timed by the flow with 4 ns of input
 
 ## Electrical characteristics
 
-Bench figures are from the clean-clone CI run of revision c37c1fc (`signoff run signoff/rf16x16.toml`, its spec/table.md), with the drawn column extracted and SLEEP from a bench source. The rows marked "with rf_cal" are from `signoff sim signoff/rf16x16.toml wake --corner CORNER` on revision 92221fe, where SLEEP comes from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The sleep currents and the model's figures are from the model bench on revision c500f3f (`make cal-cases`), whose transistor search is the same one. Both revisions have the same circuits.
+Bench figures are from the clean-clone CI run of revision c37c1fc (`signoff run signoff/rf16x16.toml`, its spec/table.md), with the drawn column extracted and SLEEP from a bench source. The rows marked "with rf_cal" are from `signoff sim signoff/rf16x16.toml wake --corner CORNER` on revision 92221fe, where SLEEP comes from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The sleep currents and the model's figures are from the model bench on revision c500f3f (`make cal-cases`), whose transistor search is the same one. Both revisions have the same circuits. The read access at tt is from `signoff sim signoff/rf16x16.toml read_access --corner tt --at temp=25` on revision 464123b, outside CI (1.28 ns at 0 C and 1.32 ns at 85 C in the same bench).
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Bench figures are from the clean-clone CI run of revision c37c1fc (`signoff run 
 | Same, model (nA) | 2.38 | 0.225 | 131.8 | 0.852 | 9.77 | model |
 | Model's own calibrated code | 5 | 60 | 21 | 28 | 2 | model |
 | Rail settling time at the code (ms) | 5.4 | 63.7 | 0.027 | 4.8 | 0.29 | model |
-| Read access, CLK pin to Q (ns) | | 2.09 (0 C), 2.08 (85 C) | | | | extracted |
+| Read access, CLK pin to Q (ns) | 1.30 | 2.09 (0 C), 2.08 (85 C) | | | | extracted |
 | Wake to first valid read, from rf_cal's SLEEP falling (ns) | 11.01 | 11.78 | 10.66 | 11.37 | 11.36 | extracted, with rf_cal |
 | SLEEP at the core falling before the read's CLK edge (ns) | 9.62 | 9.55 | 9.65 | 9.59 | 9.60 | extracted, with rf_cal |
 | CLK edge to SLEEP falling at the core (ps) | 289 | 326 | 274 | 300 | 301 | extracted, with rf_cal |
@@ -149,7 +149,7 @@ The kit's smallest two-port macro, RM_IHPSG13_2P_64x32_c2 (64 words of 32 bits),
 | Bits | 2048 | 256 |
 | Area | 52,621 um² | 14,336 um² for the sixteen drawn columns, periphery not drawn |
 | Clock to data out, slow | 5.28 ns (1.08 V 125 C) | 2.09 ns (ss 1.08 V 0 C), 2.08 ns (85 C) |
-| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | not run at tt |
+| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | 1.30 ns (tt 1.20 V 25 C) |
 | Leakage, typical | 39.9 nW, 19.5 pW a bit | 2.9 nW asleep from VDDA, 11.4 pW a bit, periphery not counted |
 | Dynamic power, typical | 29.6 uW/MHz | 2.4 uW/MHz, both ports every cycle |
 
