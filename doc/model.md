@@ -25,7 +25,7 @@ From `make cal-cases` on revision c500f3f (extracted column, the other blocks as
 | sf | -5.4% | 28, 34 | -30.4 | -2.0 | 0.6 |
 | fs | -0.5% | 2, 3 | -4.5 | +0.5 | 11.0 |
 
-The sleep current agrees well because most of it is set by the cell supply through the off devices and gate tunnelling, which change slowly with the rail. The model's rail is 30 to 39 mV off at tt, ss, ff and sf, so its own code lies a few codes from the transistors' (25 codes at ss, where the rail moves about 20 mV a doubling). The device fit is the weak part: at ss its rms error is 0.41 in ln I for the pull-up, and junction leakage and GIDL are not in the equation. The rail-step row is taken from the calibrated code up, because only holding codes are slept on; at the weakest codes the cell supply is under 0.3 V and the model's steps drift further from the transistors' (25 mV at code 2 at sf).
+The sleep current agrees well because most of it is set by the cell supply through the off devices and gate tunnelling, which change slowly with the rail. The model's rail is 30 to 39 mV off at tt, ss, ff and sf, so its own code lies a few codes from the transistors' (25 codes at ss, where the rail moves about 20 mV a doubling). The device fit is the weak part: at ss its rms error is 0.41 in ln I for the pull-up, and junction leakage and GIDL are not in the equation. A second fit of the off devices over the first 0.1 V of gate drive only, for the leakage, brought the tt rail to 11.6 mV below the transistors' (code 6 against 7) but took the ss rail from 38.7 to 56.9 mV above them (code 75 against 35), so it was not taken (`signoff sim ... model` at tt and ss on revision c2608c1 with that change). The rail-step row is taken from the calibrated code up, because only holding codes are slept on; at the weakest codes the cell supply is under 0.3 V and the model's steps drift further from the transistors' (25 mV at code 2 at sf).
 
 ## Rows
 
