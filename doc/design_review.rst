@@ -116,7 +116,7 @@ Review of the first landing and of the revised plan
    * - R1
      - CI cannot finish on a two-core machine (2445 s on 8 loaded cores)
      - high
-     - macro_typical folded into the checkerboard bench, which runs once at tt; whole-macro transients at reltol=5e-4 with KLU and without time-step stops and reruns; the checkerboard in 50 cycles instead of 66; the footer summed from one sweep run per search; active power over two periods of its pattern. Not met after four attempts (doc/cpu.md)
+     - macro_typical folded into the checkerboard bench, which runs once at tt; whole-macro transients at reltol=5e-4 with KLU and without time-step stops and reruns; the checkerboard in 50 cycles instead of 66; the footer summed from one sweep run per search; active power over two periods of its pattern; the footer from four per-slice sweeps and no bench run twice at one condition. Not met after five attempts (doc/cpu.md)
      - CPU time printed by ``.ci/run``, ``cpu_s`` printed by every bench, doc/cpu.md; the budget stands in ``signoff/pending`` while it is missed
    * - R2
      - The clamp calibrates to code 1 at tt, ff and fs
