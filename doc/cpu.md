@@ -4,6 +4,25 @@ CI may land on a machine with two cores and 120 minutes, so the whole `.ci/run` 
 
 ## The last run
 
+The clean-clone CI run of revision 3684323 (the model, rf_cal with its bench and flow, the sleeping benches under rf_cal's own SLEEP, and the fifth attempt below; `.ci/run` with an empty HOME on 8 cores with nothing else running) took 2110 s and 255.0 CPU-min in all, and signed off both configurations. Each bench's CPU time from its `cpu_s` figure:
+
+| Bench | Where | CPU (min) |
+|---|---|---|
+| checkerboard | tt, ss, ff, sf, fs | 35.3, 35.3, 33.7, 35.2, 32.5 |
+| hold_margin | tt (30 samples) | 26.0 |
+| wake | tt, ss, ff, sf, fs | 4.5, 4.1, 3.8, 4.9, 4.5 |
+| active_power | tt | 6.0 |
+| read_access | ss at 0 C and at 85 C | 2.6, 2.6 |
+| model | tt, ss, ff, sf, fs | 1.4, 1.5, 1.0, 1.6, 1.5 |
+| replica_trim | tt, ss, ff, sf, fs | 0.8, 0.8, 0.7, 0.8, 0.7 |
+| flow | one run | 2.3 |
+| sleep_leakage | ff | 0.8 |
+| logic | one run | 0.0 |
+
+The benches took 245 CPU-min. The faults check (four planted faults, of which the model fault reruns the model bench at five corners) took 183 s of wall time, and pytest, the column's configuration and the drawing of the column the rest. The checkerboard is 172 CPU-min of the 255, 34 CPU-min a corner against 30 in the run of 635711d below, on decks that gained one clock edge for rf_cal's SLEEP_REQ; the hold_margin samples fell from 32 to 26 CPU-min with the per-slice footer sweep. On a two-core machine this run would take about 128 minutes, over the 120 that CI may take.
+
+## The run of 635711d
+
 The clean-clone CI run of revision 635711d (Gear in the slow sleep decks; `.ci/run` with an empty HOME on 8 cores, which also ran five nice'd runs of `tools/core_op.py`) took 1958 s and 230.6 CPU-min in all, and passed with every open row on the pending list. The budget is 160 CPU-min, so CI would not finish on a two-core machine (about 115 min of the 120 at two cores with nothing else running, and more once the model and the flow are added), and the budget stands in `signoff/pending`. Each bench's own CPU time in that run, from its `cpu_s` figure:
 
 | Bench | Where | CPU (min) |
@@ -100,4 +119,4 @@ The checkerboard's sleep runs and the wake bench now take SLEEP from rf_cal thro
    - The project rows on Q's crossings ran read_access once more at plain ss, which is the same condition as ss at 0 C (2.08505 ns in both runs of c37c1fc). They are now taken at 0 and 85 C with the read_access row.
    - The nominal hold SNM at every corner (hold_margin_every_corner) ran hold_margin once at each corner beside its 30 mismatch samples, each run with a search of its own. replica_trim, which searches at every corner anyway, now prints the same SNM (228.144 mV at tt, as hold_margin gave), and the row takes it from there.
 
-After attempt 4 a checkerboard corner still needs 50 cycles at about 35 CPU-s a cycle, about 30 CPU-min with its calibration and two operating points, so the five corners alone take about 150 CPU-min, nearly the whole budget. Meeting the budget needs about 1.45 times less CPU for the whole run (230.6 CPU-min against 160) than this bench set and ngspice give. The budget stays in `signoff/pending` with these four attempts.
+After attempt 5 a checkerboard corner still needs 50 cycles at about 35 CPU-s a cycle, about 34 CPU-min with its calibration and two operating points, so the five corners alone take about 170 CPU-min, nearly the whole budget of 180. Its 50 cycles are the fewest that write each pattern, read it awake and read it again after a sleep (the table above), and most of a cycle is device evaluation of about 4,300 PSP devices at about five Newton iterations a point. Meeting the budget needs about 1.4 times less CPU for the whole run (255.0 CPU-min against 180) than this bench set and ngspice give. The budget stays in `signoff/pending` with these five attempts.

@@ -76,7 +76,9 @@ SLEEP_REQ is a synchronous input of rf_cal, timed by the flow with 4 ns of input
 
 ## Electrical characteristics
 
-Bench figures are from the clean-clone CI run of revision c37c1fc (`signoff run signoff/rf16x16.toml`, its spec/table.md), with the drawn column extracted and SLEEP from a bench source. The rows marked "with rf_cal" are from `signoff sim signoff/rf16x16.toml wake --corner CORNER` on revision 92221fe, where SLEEP comes from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The sleep currents and the model's figures are from the model bench on revision c500f3f (`make cal-cases`), whose transistor search is the same one. Both revisions have the same circuits. The read access at tt is from `signoff sim signoff/rf16x16.toml read_access --corner tt --at temp=25` on revision 464123b, outside CI (1.28 ns at 0 C and 1.32 ns at 85 C in the same bench).
+Bench figures are from the clean-clone CI run of revision c37c1fc (`signoff run signoff/rf16x16.toml`, its spec/table.md), with the drawn column extracted and SLEEP from a bench source. The rows marked "with rf_cal" are from `signoff sim signoff/rf16x16.toml wake --corner CORNER` on revision 92221fe, where SLEEP comes from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The sleep currents and the model's figures are from the model bench on revision c500f3f (`make cal-cases`), whose transistor search is the same one, and c500f3f has the circuits of c37c1fc. The read access at tt is from `signoff sim signoff/rf16x16.toml read_access --corner tt --at temp=25` on revision 464123b, outside CI (1.28 ns at 0 C and 1.32 ns at 85 C in the same bench).
+
+The clean-clone CI run of revision 3684323, which runs every bench above except the read access at tt, gave the same figure for every entry of the table (its spec/table.md and the benches' logs).
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
@@ -127,7 +129,7 @@ The array holds at every corner after a 50 mV step down, with a nominal hold SNM
 
 ## Calibration errors
 
-- **CAL_ERR** is raised with CAL_DONE when the check step at the result fails, which includes the case where even code 255 loses the replica. CODE and CODE_OUT are then 255, and SLEEP stays low whatever SLEEP_REQ does, so the macro stays awake and keeps its data at the cost of its leakage. A CAL_START or a power-on reset tries again.
+- **CAL_ERR** is raised with CAL_DONE when the check step at the result fails, which includes the case where even code 255 loses the replica. CODE and CODE_OUT are then 255, and SLEEP stays low whatever SLEEP_REQ does, so the macro stays awake and keeps what is written after the calibration, at the cost of its leakage. A CAL_START or a power-on reset tries again.
 - **CAL_FLOOR** is raised with CAL_DONE when code 0 still holds the replica. The macro then sleeps at code 0, on the highest rail the footer allows. At ss 1.32 V 0 C (a crossing of the ranges, outside the corners) the calibration ends at code 0 on the schematic, and the replica loses its 1 even there (doc/crossings.md).
 
 ![Model calibration search at tt](datasheet_search.png)
