@@ -43,7 +43,7 @@ rf_ctrl (not drawn above) buffers CLK, latches the inputs while CLK is low, time
 | SLEEP_REQ | in | sleep request |
 | CODE_OVR_EN, CODE_OVR[7:0] | in | override of the calibrated code, sampled while RST_N is low |
 | CAL_DONE, CAL_ERR, CAL_FLOOR | out | calibration status |
-| CODE_OUT[7:0] | out | the clamp code in use |
+| CODE_OUT[7:0] | out | the calibrated or overridden code; during a calibration it keeps the last result (255 after a power-on reset without the override) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core and are not pins of the macro.
