@@ -4,7 +4,7 @@ KLAYOUT := env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIG := signoff/rf16x16.toml
 COLUMN := signoff/column.toml
 CORNER ?= tt
-BENCHES := checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake model retention cal_retention cal_hold
+BENCHES := checkerboard read_access sleep_leakage hold_margin replica_trim active_power wake model cal_retention cal_hold
 LOGIC := logic flow
 MODEL_CORNERS := tt ss ff sf fs
 

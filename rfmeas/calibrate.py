@@ -1,10 +1,23 @@
 """The clamp-code search on transistors, as the calibration state machine runs it, one DC sweep a trial."""
 import numpy as np
 
-from rfmeas import bench, trim, waveform
+from rfmeas import bench, shared, spice, trim, waveform
+
+
+SEARCHED = ("rf_replica", "rf_column", "rf_footslice", "rf_footdrv", "rf_bitcell")  # the blocks that the search simulates
 
 
 def search(words, low=0.15, step=0.01):
+    """search_here, made once for every bench at one corner on the same blocks, and kept (rfmeas.shared).
+
+    The checkerboard, wake, replica_trim, model and sleep_leakage benches each searched on the same decks
+    at the same corner, about a CPU-minute each."""
+    key = shared.digest("search", spice.header(), shared.netlist_part(shared.netlist_text(), SEARCHED)
+                        if shared.netlist_text() else "", list(words), low, step, bench.vdd(), shared.source_digest())
+    return shared.cached("search", key, lambda: search_here(words, low, step))
+
+
+def search_here(words, low=0.15, step=0.01):
     """Lowest clamp code that holds the replica over the sleeping array storing words, and its settled rail.
 
     Each trial is what the state machine sees: the replica, written 1, sleeps on the rail that the array and

@@ -1,7 +1,7 @@
 """Whole-macro transients: write and read a pattern, sleep at a clamp code from the settled rail, wake, read."""
 import concurrent.futures
 
-from rfmeas import bench, cosim, figures, pattern, spice, stimulus, trim, waveform
+from rfmeas import bench, cosim, figures, pattern, retention, spice, stimulus, trim, waveform
 
 WORDS, BITS = 16, 16
 FIRST_RISE = 5e-9
@@ -12,6 +12,7 @@ OUTPUTS = [f"Q{bit}" for bit in range(BITS)]
 SLEEPING = [name for name in INPUTS if name not in cosim.TO_CORE] + cosim.PINS  # rf_cal drives the rest
 TIMED = ["clk", "src_sleep_req", "sleep"] + [f"code{bit}" for bit in range(trim.BITS)]  # what sleep_timing reads
 RETRIED = []  # titles of the transients that were run a second time
+QUIET = 100e-9  # CLK stopped before the wake bench's first edge
 
 
 def rise(cycle):
@@ -29,6 +30,18 @@ def core_lines():
     return lines
 
 
+def metered_core_lines(meters, split_path):
+    """core_lines on rf_core with its supplies split (rfmeas.retention.split_supplies): each block on a
+    zero-volt meter, and VDDA from a source of its own at the level of VDD."""
+    ports = " ".join(OUTPUTS + ["DET", "CLK", "WE"] + [f"WA{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(BITS)]
+                     + ["RE"] + [f"RA{bit}" for bit in range(4)] + ["SLEEP"] + [f"CODE{bit}" for bit in range(trim.BITS)]
+                     + ["REP_WE", "REP_D", "DET_EN", "VVSS", "VDDA", "VDD", "VSS"] + [meter[0] for meter in meters])
+    lines = [f".include {split_path}", f"XCORE {ports} rf_core", f"Vdda VDDA 0 {bench.vdd()}"]
+    for name in OUTPUTS + ["DET"]:
+        lines += [f"Xload_{name} load_{name} VSS {name} VBENCH VBENCH VSS sg13g2_dfrbpq_1", f"Cwire_{name} {name} VSS 10f"]
+    return lines + retention.meter_lines(meters)
+
+
 def clock(pins, stop, first_cycle=0):
     time = rise(first_cycle)
     while time < stop:
@@ -41,13 +54,14 @@ def vector(node):
     return node if node.startswith("i(") else f"v({node})"
 
 
-def transient(pins, stop, saved, extra=(), uic=False, careful=False, after=(), kept=(), cap=1e-9, unbuffered=()):
+def transient(pins, stop, saved, extra=(), uic=False, careful=False, after=(), kept=(), cap=1e-9, unbuffered=(), core=None):
     """A transient of the whole macro. With uic it starts from the initial conditions given, without an
     operating point, which suits a run that starts awake. A run that starts asleep takes its operating point
     with the initial conditions held: from uic, every node without a condition starts at 0 V and the first
     picoseconds kicked the rail by 130 mV."""
     level = bench.vdd()
-    lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name, unbuffered=unbuffered) + core_lines() + list(extra)
+    core = core_lines() if core is None else list(core)
+    lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name, unbuffered=unbuffered) + core + list(extra)
     # Gear at reltol=1e-3 from an ideal VDD source. Behind the 0.5 ohm feed the ss and sf runs stopped on
     # their time step at the feed node at 1e-3 and needed 5e-4, at about 1.3 times the time points. KLU
     # followed the same time points as the default solver here in three quarters of the time.
@@ -256,20 +270,20 @@ def checkerboard_run(code, rail, sleep_cycles):
     return figures, reads, expected
 
 
-def simulate(title, where, pins, stop, saved, extra=(), uic=False, after=(), kept=(), cap=1e-9, unbuffered=()):
+def simulate(title, where, pins, stop, saved, extra=(), uic=False, after=(), kept=(), cap=1e-9, unbuffered=(), core=None):
     """A whole-macro transient, returning the values that it prints. Where ngspice still stops with
     'timestep too small', it is run once more at reltol=1e-4, at about twice the run time, and says so in the
     bench's log."""
     try:
         values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, after=after, kept=kept, cap=cap,
-                                                          unbuffered=unbuffered)), where, "tran", transient_op=not uic)
+                                                          unbuffered=unbuffered, core=core)), where, "tran", transient_op=not uic)
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"{title}: the first run stopped on its time step, so it runs again at reltol=1e-4")
         RETRIED.append(title)
         values, _ = spice.run(bench.deck(title, transient(pins, stop, saved, extra, uic, careful=True, after=after, kept=kept,
-                                                          cap=cap, unbuffered=unbuffered)), where, "tran", transient_op=not uic)
+                                                          cap=cap, unbuffered=unbuffered, core=core)), where, "tran", transient_op=not uic)
     return values
 
 
@@ -321,29 +335,52 @@ def read_access():
     }
 
 
-def wake(code, rail, sleep_cycles=3, setup=1e-9):
+def wake(code, rail, sleep_cycles=3, setup=1e-9, quiet=QUIET):
     """Asleep on the settled rail, SLEEP_REQ falls setup before the CLK edge a cycle ahead of a read of
-    word 0, so rf_cal drops SLEEP just after that edge and the core wakes at its falling edge."""
+    word 0, so rf_cal drops SLEEP just after that edge and the core wakes at its falling edge.
+
+    The clock starts only after quiet, so the run gives the whole core's current asleep with CLK stopped,
+    each block on a meter of its own (rfmeas.retention). The core awake and idle runs beside it
+    (awake_idle). Returns the wake's figures and the currents in both states."""
     words = pattern.checkerboard(WORDS, BITS)
     level = bench.vdd()
+    first = round(quiet / bench.PERIOD)
     pins = stimulus.Pins(SLEEPING)
     cosim.override(pins, code)
     pins.set("RE", 0, 1)
-    falling = rise(sleep_cycles) - setup - stimulus.EDGE / 2
+    falling = rise(first + sleep_cycles) - setup - stimulus.EDGE / 2
     for time, value in cosim.request([(0, 1), (falling, 0)]):
         pins.set("SLEEP_REQ", time, value)
-    stop = rise(sleep_cycles + 1)
-    clock(pins, stop)
+    stop = rise(first + sleep_cycles + 1)
+    clock(pins, stop, first)
+
     where = bench.folder() / "wake"
+    where.mkdir(parents=True, exist_ok=True)
+    split, meters = retention.split_supplies(retention.core_text())
+    split_path = where / "rf_core_split.sp"
+    split_path.write_text(split)
     vvp, start = cosim.compile_rtl(where, code)
     start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
     extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level)
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
     extra += cosim.deck_lines(vvp, start, level)
-    saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)"]
-    time, signals = run("wake", pins, stop, saved, extra, unbuffered=cosim.PINS)
-    timing = sleep_timing(time, signals, code, level, rise(sleep_cycles))
-    drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2)  # the core wakes as CLK falls
+    saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)", "i(vdda)"]
+    kept = [retention.meter_vector(meter[0]) for meter in meters] + cell_vectors()
+    asleep_at = rise(first) - stimulus.EDGE
+    after = retention.supply_lines()
+    after += retention.reading_lines(meters, "asleep_", asleep_at, asleep_at / 2)
+    after += [f"meas tran asleep_rail find v(vvss) at={asleep_at:.6g}", "let asleep_stop_time = time[length(time) - 1]",
+              "print asleep_rail asleep_stop_time"] + retention.written_lines(words, "asleep")
+    # The 5 ns cap lets the quiet stretch pass in few points, as in the checkerboard's sleep runs.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        idle = pool.submit(awake_idle, code, words, meters, split_path)
+        values = simulate("rf16x16 wake", where, pins, stop, saved, extra, after=after, kept=kept, cap=5e-9,
+                          unbuffered=cosim.PINS, core=metered_core_lines(meters, split_path))
+        currents = {"asleep": retention.state_currents(values, meters, "asleep", stop, rail), "awake": idle.result()}
+    time, signals = waveform.read_wrdata(where / "wave.txt", [vector(node) for node in saved])
+
+    timing = sleep_timing(time, signals, code, level, rise(first + sleep_cycles))
+    drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(first + sleep_cycles) - bench.PERIOD / 2)  # the core wakes as CLK falls
     outputs = [signals[name] for name in q_names()]
     wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - bench.PERIOD, stop - 0.1e-9, level)
     read = waveform.word_at(time, signals, q_names(), stop - 0.5e-9, level)
@@ -351,9 +388,38 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
         raise spice.SimulationError(f"SLEEP fell at {released:g} s and at {timing['fell']:g} s in two readings of one run")
     # The window ends before the read's CLK edge, so it holds the wake and not the read.
     read_edge = waveform.first_crossing(time, signals["v(clk)"], level / 2, released, "rise")
-    charge = figures.wake_charge(time, -signals["i(vsupply)"], released, bench.PERIOD, read_edge - 0.2e-9 - (released - 50e-12))
-    return {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "rail_drift_mv": drift * 1e3,
-            "wake_charge_pc": charge * 1e12} | timing_figures([timing])
+    drawn = -(signals["i(vsupply)"] + signals["i(vdda)"])
+    charge = figures.wake_charge(time, drawn, released, bench.PERIOD, read_edge - 0.2e-9 - (released - 50e-12))
+    result = {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "rail_drift_mv": drift * 1e3,
+              "wake_charge_pc": charge * 1e12} | timing_figures([timing])
+    return result, currents
+
+
+def awake_idle(code, words, meters, split_path, at=100e-9):
+    """The whole core awake and idle with CLK stopped low and every input at its sleep level (no access,
+    SLEEP low, CODE at code and REP_D high, as calibration leaves it), read at time at from an operating
+    point with the array holding words and each output latch the last word, each block on its meter."""
+    level = bench.vdd()
+    where = bench.folder() / "awake_idle"
+    pins = stimulus.Pins(INPUTS)
+    pins.set_bus("CODE", trim.BITS, 0, code)
+    pins.set("REP_D", 0, 1)
+    lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + metered_core_lines(meters, split_path)
+    lines += bench.cell_states(words, level, 0.0, prefix="xcore.", tag="awake") + [".ic v(vvss)=0"]
+    nodes = [f"v(xcore.xdout{bit}.store)={level * (words[-1] >> bit & 1)}" for bit in range(BITS)]
+    lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, BITS, 8)]
+    saved = ["i(vsupply)", "i(vdda)", "v(vvss)"] + [retention.meter_vector(meter[0]) for meter in meters]
+    saved += [f"v({node})" for node in cell_vectors()]
+    # The idle bridge gives the transient op the analog pass that holds the initial conditions (spice.IDLE_BRIDGE).
+    lines += spice.IDLE_BRIDGE
+    lines += [".option method=gear klu reltol=1e-3", ".control", "set num_threads=1", "set xtrtol=7", spice.TRANSIENT_OP]
+    lines += ["save " + " ".join(saved[index:index + 16]) for index in range(0, len(saved), 16)]
+    lines += [f"tran 1n {at:.6g} 0 20n", "rusage all", *retention.supply_lines(),
+              f"meas tran awake_rail find v(vvss) at={at:.6g}",
+              "let awake_stop_time = time[length(time) - 1]", "print awake_rail awake_stop_time"]
+    lines += retention.reading_lines(meters, "awake_", at, at / 2) + retention.written_lines(words, "awake") + [".endc"]
+    values, _ = spice.run(bench.deck("rf16x16 whole core awake with the clock stopped", lines), where, "tran", transient_op=True)
+    return retention.state_currents(values, meters, "awake", at)
 
 
 def active_power(cycles=8):

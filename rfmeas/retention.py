@@ -1,13 +1,11 @@
 """Supply current of the whole rf_core with the clock stopped, asleep and awake, split by block."""
-import concurrent.futures
 import math
 import re
 
-from rfmeas import bench, macro, pattern, spice, stimulus, trim
+from rfmeas import bench, spice
 
 SUPPLIES = ("VDD", "VDDA")
 NODES = {"C": 2, "R": 2, "L": 2, "D": 2, "M": 4}  # node count of the plain elements that rf_core may hold
-WORDS, BITS = macro.WORDS, macro.BITS
 
 
 def logical_lines(text):
@@ -149,69 +147,11 @@ def core_text():
     return (bench.ROOT / "spice" / "rf_core.sp").read_text()
 
 
-def core_lines(meters, split_path):
-    """rf_core with its supplies split, every input from a kit buffer, VDDA from a source of its own, and the
-    loads of macro.core_lines."""
-    ports = " ".join(macro.OUTPUTS + ["DET", "CLK", "WE"] + [f"WA{bit}" for bit in range(4)]
-                     + [f"D{bit}" for bit in range(BITS)] + ["RE"] + [f"RA{bit}" for bit in range(4)] + ["SLEEP"]
-                     + [f"CODE{bit}" for bit in range(trim.BITS)] + ["REP_WE", "REP_D", "DET_EN", "VVSS", "VDDA", "VDD", "VSS"]
-                     + [meter[0] for meter in meters])
-    lines = [f".include {split_path}", f"XCORE {ports} rf_core"]
-    for name in macro.OUTPUTS + ["DET"]:
-        lines += [f"Xload_{name} load_{name} VSS {name} VBENCH VBENCH VSS sg13g2_dfrbpq_1", f"Cwire_{name} {name} VSS 10f"]
-    return lines + meter_lines(meters)
-
-
-# Each state runs from its own operating point, and its currents are read at its end and again earlier, so
-# that a current still settling shows. The operating point with the array's initial conditions is nearly all
-# of a run: 326 iterations and 324 s of device loading in the awake run at tt, against 47 iterations for the
-# 100 ns that follow.
-READ_AT, READ_BEFORE = 100e-9, 50e-9
-
-
-def idle_pins(code, asleep):
-    """The clock stopped low and every input at its sleep level: no access, SLEEP as asked, CODE at code and
-    REP_D high, as calibration leaves it."""
-    pins = stimulus.Pins(macro.INPUTS)
-    pins.set_bus("CODE", trim.BITS, 0, code)
-    pins.set("SLEEP", 0, int(asleep))
-    pins.set("REP_D", 0, 1)
-    return pins
-
-
-def output_states(word, level):
-    """Each output latch holding a bit of word, the last word read."""
-    nodes = [f"v(xcore.xdout{bit}.store)={level * (word >> bit & 1)}" for bit in range(BITS)]
-    return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
-
-
-def idle_deck(name, code, rail, words, meters, split_path, asleep):
-    """The whole core asleep on rail or awake, the clock stopped, from an operating point with the array
-    holding words. The rail starts from an initial condition, as in the benches that sleep: held by a source,
-    the DC operating point failed at every stepping (tt)."""
-    level = bench.vdd()
-    lines = [f"Vsupply VDD 0 {level}", f"Vdda VDDA 0 {level}", "Vss VSS 0 0", f"Vbench VBENCH 0 {level}"]
-    lines += idle_pins(code, asleep).lines(level, buffered=lambda pin: pin) + core_lines(meters, split_path)
-    start = rail if asleep else 0.0
-    lines += bench.cell_states(words, level, start, prefix="xcore.", tag=name) + [f".ic v(vvss)={start:.4f}"]
-    lines += (macro.asleep(code, level) if asleep else []) + output_states(words[-1], level)
-    saved = ["i(vsupply)", "i(vdda)", "v(vvss)"] + [meter_vector(meter[0]) for meter in meters]
-    saved += [f"v({node})" for node in macro.cell_vectors()]
-    lines += spice.IDLE_BRIDGE
-    lines += [".option method=gear klu reltol=1e-3", ".control", "set num_threads=1", "set xtrtol=7", spice.TRANSIENT_OP]
-    lines += ["save " + " ".join(saved[index:index + 16]) for index in range(0, len(saved), 16)]
-    lines += [f"tran 1n {READ_AT:.6g} 0 20n", "rusage all", *supply_lines(),
-              f"meas tran {name}_rail find v(vvss) at={READ_AT:.6g}",
-              f"let {name}_stop_time = time[length(time) - 1]", f"print {name}_rail {name}_stop_time"]
-    lines += reading_lines(meters, f"{name}_", READ_AT, READ_BEFORE) + written_lines(words, name) + [".endc"]
-    return bench.deck(f"rf16x16 whole core {name} with the clock stopped", lines)
-
-
-def written_lines(words, tag):
+def written_lines(words, tag, bits=16):
     """The number of array bits still in their written state at the end, as tag_held."""
     lines = [f"let {tag}_held = 0"]
     for row, word in enumerate(words):
-        for column in range(BITS):
+        for column in range(bits):
             high, low = (f"v({bench.cell_node(column, row, side, 'xcore.')})[length(time) - 1]" for side in ("q", "qb"))
             if not word >> column & 1:
                 high, low = low, high
@@ -219,30 +159,18 @@ def written_lines(words, tag):
     return lines + [f"print {tag}_held"]
 
 
-def measure(code, rail, words=None):
-    """Currents of the whole core asleep at code on rail and awake, the clock stopped, both runs side by side."""
-    words = pattern.checkerboard(WORDS, BITS) if words is None else words
-    where = bench.folder() / "retention"
-    where.mkdir(parents=True, exist_ok=True)
-    split, meters = split_supplies(core_text())
-    split_path = where / "rf_core_split.sp"
-    split_path.write_text(split)
-    # The decks are written first, because cell_states runs a replica deck of its own.
-    decks = {name: idle_deck(name, code, rail, words, meters, split_path, name == "asleep") for name in ("asleep", "awake")}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(spice.run, deck, where / name, "tran", transient_op=True) for name, deck in decks.items()}
-        results = {name: job.result()[0] for name, job in jobs.items()}
-    found = {}
-    for name, values in results.items():
-        held, stop, level = spice.finite(values, f"{name}_held", f"{name}_stop_time", f"{name}_rail")
-        if stop < READ_AT * 0.999:
-            raise spice.SimulationError(f"the {name} run stopped at {stop:.4g} s")
-        if int(held) != WORDS * BITS:
-            raise spice.SimulationError(f"the core {name} holds {int(held)} of the {WORDS * BITS} written bits")
-        found[name] = summary(values, meters, f"{name}_") | {"rail": level}
-    if abs(found["asleep"]["rail"] - rail) > 0.005:
-        raise spice.SimulationError(f"the sleep rail moved from {rail:.4f} V to {found['asleep']['rail']:.4f} V")
-    return found, meters
+def state_currents(values, meters, name, end, rail=None, bits=256, tolerance=0.005):
+    """The whole core's currents in one state (asleep or awake) from a run's printed values tagged name, with
+    its blocks adding up to the supplies. The run must reach its end with every written bit held, and a run
+    asleep must keep its rail within tolerance of the settled rail it started from."""
+    held, stop, level = spice.finite(values, f"{name}_held", f"{name}_stop_time", f"{name}_rail")
+    if stop < end * 0.999:
+        raise spice.SimulationError(f"the {name} run stopped at {stop:.4g} s")
+    if int(held) != bits:
+        raise spice.SimulationError(f"the core {name} holds {int(held)} of the {bits} written bits")
+    if rail is not None and abs(level - rail) > tolerance:
+        raise spice.SimulationError(f"the sleep rail moved from {rail:.4f} V to {level:.4f} V")
+    return summary(values, meters, f"{name}_") | {"rail": level}
 
 
 def figures(found):

@@ -130,3 +130,31 @@ def test_project_core_splits_every_block():
     blocks = {(block, supply) for _, _, block, supply in meters}
     assert ("rf_ctrl", "VDD") in blocks and ("rf_column", "VDDA") in blocks and ("rf_replica", "VDDA") in blocks
     assert sum(1 for _, instance, _, _ in meters if re.fullmatch(r"XCOL\d+", instance)) == 32
+
+
+def state_values(meters, name="asleep", held=256.0, stop=4e-7, rail=0.6431, scale=1e-9):
+    return readings(meters, f"{name}_", scale) | {f"{name}_held": held, f"{name}_stop_time": stop, f"{name}_rail": rail}
+
+
+def test_states_give_their_currents_and_ratio():
+    _, meters = retention.split_supplies((CASES / "retention_core.sp").read_text())
+    asleep = retention.state_currents(state_values(meters), meters, "asleep", 4e-7, 0.6431)
+    awake = retention.state_currents(state_values(meters, "awake", rail=0.0, scale=3e-9), meters, "awake", 4e-7)
+    count = len(meters)
+    assert asleep["total"] == pytest.approx(1e-9 * count * (count + 1) / 2)
+    assert awake["total"] == pytest.approx(3 * asleep["total"])
+    assert asleep["rail"] == pytest.approx(0.6431)
+    assert retention.figures({"asleep": asleep, "awake": awake})["asleep_over_awake_pct"] == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("change", [{"held": 255.0}, {"stop": 3e-7}, {"rail": 0.6490}, {"rail": 0.6372}])
+def test_run_that_lost_bits_stopped_or_moved_the_rail_fails(change):
+    _, meters = retention.split_supplies((CASES / "retention_core.sp").read_text())
+    with pytest.raises(spice.SimulationError):
+        retention.state_currents(state_values(meters, **change), meters, "asleep", 4e-7, 0.6431)
+
+
+def test_run_read_under_another_name_fails():
+    _, meters = retention.split_supplies((CASES / "retention_core.sp").read_text())
+    with pytest.raises(spice.SimulationError):
+        retention.state_currents(state_values(meters, "asleep"), meters, "awake", 4e-7)

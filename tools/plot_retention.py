@@ -1,7 +1,7 @@
 """The datasheet's curve of the IP's average current against the sleep interval, from the figures of one run.
 
 usage: plot_retention.py SPEC_RUN
-SPEC_RUN is the spec folder of a `signoff run` of signoff/rf16x16.toml; the model, retention and wake benches
+SPEC_RUN is the spec folder of a `signoff run` of signoff/rf16x16.toml; the model and wake benches
 give each corner's figures, and the flow and cal_retention benches rf_cal's part at tt.
 """
 import sys
@@ -23,13 +23,12 @@ def corner_means(spec, corner):
     """(intervals in s, IP average in A) at one corner; rf_cal's part is counted at tt only, where the kit's
     typical Liberty applies."""
     model = figures(spec / f"model/{corner}/command.log")
-    core = figures(spec / f"retention/{corner}/command.log")
     wake = figures(spec / f"wake/{corner}/command.log")
     cal = 0.0
     if corner == "tt":
         cal = figures(spec / "flow/tt/command.log")["leakage_typ_always_on_na"] * 1e-9
         cal += figures(spec / "cal_retention/tt/command.log")["header_off_na"] * 1e-9
-    means = [average.ip_mean(core["core_asleep_na"] * 1e-9, model["model_sleep_current_na"] * 1e-9,
+    means = [average.ip_mean(wake["core_asleep_na"] * 1e-9, model["model_sleep_current_na"] * 1e-9,
                              model[f"array_mean_{interval * 1e3:g}ms_na"] * 1e-9, wake["wake_charge_pc"] * 1e-12,
                              interval, cal)
              for interval in average.INTERVALS]
