@@ -1,6 +1,5 @@
-"""rf_cal through the kit's stock OpenROAD flow, with its routed timing at the slow and fast corners and its
-leakage at the typical, slow and fast libraries, split between the always-on hold and the switched sequencer."""
-import collections
+"""rf_cal's sequencer domain (rf_cal_seq with its clock gate) through the kit's stock OpenROAD flow, with its
+routed timing at the slow and fast corners and its leakage while powered at the typical, slow and fast libraries."""
 import json
 import os
 import re
@@ -16,16 +15,13 @@ SDC = ROOT / "flow/constraint.sdc"
 REPORT_TCL = ROOT / "flow/report.tcl"
 LEAKAGE_TCL = ROOT / "flow/leakage.tcl"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "rf_cal"
+DESIGN = "rf_cal_seq"
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 LEAKAGE_LIBERTY = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib"} | LIBERTY
 VOLTS = {"typ": 1.20, "slow": 1.08, "fast": 1.32}  # each library's supply, which turns its leakage into a current
-SWITCHED = "seq/"  # the sequencer's instance, in the switched domain
-ALWAYS_ON = "hold/"
-KEPT = "hold/keep_"  # the kept code and status bits, which the core can hold in latches of its own
 
 
 class FlowError(RuntimeError):
@@ -82,73 +78,21 @@ def clocked_power(text):
     return value
 
 
-def read_cells(text):
-    """Each cell's leakage (W), and the cells (or 'port') that drive and load each net, from leakage.tcl."""
+def cell_leakage(text):
+    """Each cell's leakage (W) from the cell lines of leakage.tcl's output."""
     leakage = {}
-    drivers, loads = collections.defaultdict(set), collections.defaultdict(set)
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("cell", "pin", "port"):
+        if not words or words[0] != "cell":
             continue
-        if words[0] == "cell":
-            if len(words) != 4 or words[1] in leakage:
-                raise FlowError(f"unreadable or doubled cell line {line!r}")
-            leakage[words[1]] = number(words[3], f"leakage of {words[1]}")
-            if leakage[words[1]] < 0:
-                raise FlowError(f"negative leakage of {words[1]}")
-        elif words[0] == "pin":
-            if len(words) != 4 or words[2] not in ("input", "output"):
-                raise FlowError(f"unreadable pin line {line!r}")
-            (drivers if words[2] == "output" else loads)[words[3]].add(words[1])
-        elif len(words) == 3 and words[1] in ("input", "output"):
-            (drivers if words[1] == "input" else loads)[words[2]].add("port")
-        elif len(words) != 3 or words[1] not in ("power", "ground"):
-            raise FlowError(f"unreadable port line {line!r}")
+        if len(words) != 4 or words[1] in leakage:
+            raise FlowError(f"unreadable or doubled cell line {line!r}")
+        leakage[words[1]] = number(words[3], f"leakage of {words[1]}")
+        if leakage[words[1]] < 0:
+            raise FlowError(f"negative leakage of {words[1]}")
     if not leakage:
         raise FlowError("no cell in the leakage report")
-    unknown = set().union(*drivers.values(), *loads.values()) - leakage.keys() - {"port"}
-    if unknown:
-        raise FlowError(f"pins of cells that the report does not list: {', '.join(sorted(unknown))}")
-    return leakage, drivers, loads
-
-
-def switched_cells(leakage, drivers, loads):
-    """Cells of the switched domain: the sequencer's own, and every cell the flow added outside both blocks whose inputs
-    all come from switched cells (the gated clock tree) or whose loads are all switched cells (buffers into
-    the sequencer). A cell between the domains sits ahead of the hold's isolation, so it goes with its driver."""
-    switched = {name for name in leakage if name.startswith(SWITCHED)}
-    if not switched:
-        raise FlowError(f"no cell under {SWITCHED}, so the switched domain is unknown")
-    inputs, outputs = collections.defaultdict(set), collections.defaultdict(set)
-    for net, cells in loads.items():
-        for cell in cells - {"port"}:
-            inputs[cell].add(net)
-    for net, cells in drivers.items():
-        for cell in cells - {"port"}:
-            outputs[cell].add(net)
-    changed = True
-    while changed:
-        changed = False
-        for name in leakage.keys() - switched:
-            if name.startswith(ALWAYS_ON):
-                continue
-            fed = [drivers[net] for net in inputs[name]]
-            fed_switched = bool(fed) and all(cells and cells <= switched for cells in fed)
-            feeding = set().union(*(loads[net] for net in outputs[name])) if outputs[name] else set()
-            if fed_switched or (feeding and feeding <= switched):
-                switched.add(name)
-                changed = True
-    return switched
-
-
-def leakage_split(text):
-    """Leakage (W) of the always-on and the switched cells, and of the kept bits among the always-on ones,
-    from leakage.tcl's output."""
-    leakage, drivers, loads = read_cells(text)
-    switched = switched_cells(leakage, drivers, loads)
-    return {"always_on": sum(value for name, value in leakage.items() if name not in switched),
-            "switched": sum(leakage[name] for name in switched),
-            "kept": sum(value for name, value in leakage.items() if name.startswith(KEPT))}
+    return leakage
 
 
 def worst(values):
@@ -193,7 +137,7 @@ def main():
             "RF_ODB": str(results / "5_route.odb"),
             "RF_SDC": str(SDC),
             "RF_RCX_RULES": str(platform / "rcx_patterns.rules"),
-            "RF_SPEF": str(folder / f"rf_cal_{corner}.spef"),
+            "RF_SPEF": str(folder / f"{DESIGN}_{corner}.spef"),
         }
         text = run(["openroad", "-exit", "-no_init", "-threads", "1", REPORT_TCL], folder, f"timing_{corner}.log",
                    environment)
@@ -208,19 +152,15 @@ def main():
     print(f"route_violations = {violations}")
 
     # LEAKAGE AND CLOCKED POWER
-    # Leakage as a current from each library's supply, with every data input still.
+    # The domain's leakage while its header is on, as a current from each library's supply with every data
+    # input still. With the header off the domain draws only the header's off current (cal_retention).
     for corner, liberty in LEAKAGE_LIBERTY.items():
         environment = os.environ | {"RF_LIB": str(platform / "lib" / liberty), "RF_ODB": str(results / "5_route.odb"),
                                     "RF_SDC": str(SDC)}
         text = run(["openroad", "-exit", "-no_init", "-threads", "1", LEAKAGE_TCL], folder, f"leakage_{corner}.log",
                    environment)
-        split = leakage_split(text)
-        volts = VOLTS[corner]
-        print(f"leakage_{corner}_na = {(split['always_on'] + split['switched']) / volts * 1e9:.2f}")
-        print(f"leakage_{corner}_always_on_na = {split['always_on'] / volts * 1e9:.2f}")
-        print(f"leakage_{corner}_switched_na = {split['switched'] / volts * 1e9:.2f}")
-        print(f"leakage_{corner}_kept_bits_na = {split['kept'] / volts * 1e9:.2f}")
-        print(f"leakage_{corner}_always_on_logic_na = {(split['always_on'] - split['kept']) / volts * 1e9:.2f}")
+        cells = cell_leakage(text)
+        print(f"leakage_{corner}_na = {sum(cells.values()) / VOLTS[corner] * 1e9:.2f}")
         if corner == "typ":
             print(f"clock_power_gate_open_uw = {clocked_power(text) * 1e6:.1f}")
             closed = run(["openroad", "-exit", "-no_init", "-threads", "1", LEAKAGE_TCL], folder, "leakage_typ_closed.log",

@@ -1,15 +1,14 @@
-export DESIGN_NAME = rf_cal
+export DESIGN_NAME = rf_cal_seq
 export PLATFORM = ihp-sg13g2
 
 RF_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export VERILOG_FILES = $(addprefix $(RF_FLOW_DIR)/../rtl/,rf_cal_seq.sv rf_cal_keep.sv rf_cal_flags.sv rf_cal_hold.sv rf_cal.sv)
+# Only the sequencer's domain is synthesized. The always-on hold is spice/rf_cal_hold.sp and the domain's
+# header spice/rf_cal_header.sp.
+export VERILOG_FILES = $(RF_FLOW_DIR)/../rtl/rf_cal_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(RF_FLOW_DIR)/constraint.sdc
 export RF_SDC_FILE = $(SDC_FILE)
-
-# The hold and the sequencer keep their hierarchy, so that their cells can be told apart in the leakage.
-export SYNTH_HIERARCHICAL = 1
 
 # CORNERS
 export CORNERS = slow fast
@@ -18,8 +17,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN AND PLACEMENT
-# rf_cal's ports join rf_core inside the macro, so they get no buffers of their own: 39 buf_1 would add
-# 3.6 nA of always-on leakage at the typical library.
+# The domain's ports join the transistor hold inside the macro, so they get no buffers of their own.
 export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
@@ -31,8 +29,7 @@ export FASTROUTE_TCL = $(RF_FLOW_DIR)/fastroute.tcl
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE = 8
-# Left to itself the tree is built of buf_8, eight of them on the always-on flops' branch (4.6 nA of leakage
-# at the typical library). buf_2 meets the 10 ns clock with 70 sinks.
+# Left to itself the tree is built of buf_8. buf_2 meets the 10 ns clock with the sequencer's sinks.
 export CTS_BUF_LIST = sg13g2_buf_2
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -11,23 +11,11 @@ set scene [sta::cmd_scene]
 # seen, so the sequencer's clock gate is closed, as while the macro is awake and idle, by cutting its
 # arcs before anything is reported.
 if {[info exists ::env(RF_GATE_CLOSED)]} {
-  set_disable_timing [get_cells seq/clock_gate]
+  set_disable_timing [get_cells clock_gate]
 }
 puts "power [lindex [sta::design_power $scene] 3]"
 
-# LEAKAGE AND CONNECTIONS
+# LEAKAGE
 foreach cell [get_cells *] {
-  set name [get_full_name $cell]
-  puts "cell $name [get_property $cell ref_name] [lindex [sta::instance_power $cell $scene] 2]"
-  foreach pin [get_pins -of_objects $cell] {
-    # The clock tree's dummy loads leave their outputs open.
-    if {![catch {get_full_name [get_nets -of_objects $pin]} net]} {
-      puts "pin $name [get_property $pin direction] $net"
-    }
-  }
-}
-foreach port [get_ports *] {
-  if {![catch {get_full_name [get_nets [get_full_name $port]]} net]} {
-    puts "port [get_property $port direction] $net"
-  }
+  puts "cell [get_full_name $cell] [get_property $cell ref_name] [lindex [sta::instance_power $cell $scene] 2]"
 }

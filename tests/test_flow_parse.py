@@ -66,37 +66,22 @@ def test_no_corner_fails():
 
 
 # LEAKAGE
-# Switched in the case: both cells under seq/, the gated clock's leaf buffer and its dummy load (fed from
-# the gate), the DET, SLEEP_REQ and root clock buffers (loads only in the sequencer) and the delay cell
-# (fed from seq/state). The hold's kept bit, its flop and the tie stay always on.
-SWITCHED_CASE = 4.0e-11 + 5.0e-10 + 3.4e-10 + 6.0e-11 + 1.1e-10 + 3.3e-10 + 1.2e-10 + 4.0e-10
-ALWAYS_ON_CASE = 3.0e-10 + 5.1e-10 + 5.8e-11
-KEPT_CASE = 3.0e-10
+CASE_LEAKAGE = 5.1e-10 + 3.9e-10 + 2.2e-10 + 4.0e-10 + 6.0e-11
 
 
-def test_leakage_split_of_the_case():
-    split = flow.leakage_split(text("flow_leakage.txt"))
-    assert split["switched"] == pytest.approx(SWITCHED_CASE, rel=1e-9)
-    assert split["always_on"] == pytest.approx(ALWAYS_ON_CASE, rel=1e-9)
-    assert split["kept"] == pytest.approx(KEPT_CASE, rel=1e-9)
+def test_leakage_of_the_case():
+    cells = flow.cell_leakage(text("flow_leakage_seq.txt"))
+    assert len(cells) == 6 and cells["clock_gate"] == pytest.approx(3.9e-10)
+    assert sum(cells.values()) == pytest.approx(CASE_LEAKAGE, rel=1e-9)
 
 
-def test_leakage_split_in_either_line_order():
-    lines = text("flow_leakage.txt").splitlines()
-    split = flow.leakage_split("\n".join(reversed(lines)))
-    assert split["switched"] == pytest.approx(SWITCHED_CASE, rel=1e-9)
-    assert split["always_on"] == pytest.approx(ALWAYS_ON_CASE, rel=1e-9)
-
-
-def test_a_cell_that_also_feeds_the_hold_stays_always_on():
-    report = text("flow_leakage.txt") + "cell hold/flag sg13g2_dfrbpq_1 5.0e-10\npin hold/flag input det_buffered\n"
-    split = flow.leakage_split(report)
-    assert split["switched"] == pytest.approx(SWITCHED_CASE - 1.1e-10, rel=1e-9)
-    assert split["always_on"] == pytest.approx(ALWAYS_ON_CASE + 1.1e-10 + 5.0e-10, rel=1e-9)
+def test_leakage_in_either_line_order():
+    lines = text("flow_leakage_seq.txt").splitlines()
+    assert sum(flow.cell_leakage("\n".join(reversed(lines))).values()) == pytest.approx(CASE_LEAKAGE, rel=1e-9)
 
 
 def test_clocked_power_of_the_case():
-    assert flow.clocked_power(text("flow_leakage.txt")) == pytest.approx(6.5e-5)
+    assert flow.clocked_power(text("flow_leakage_seq.txt")) == pytest.approx(6.5e-5)
 
 
 @pytest.mark.parametrize("edit", [
@@ -107,21 +92,17 @@ def test_clocked_power_of_the_case():
 ])
 def test_garbled_or_missing_power_fails(edit):
     with pytest.raises(flow.FlowError):
-        flow.clocked_power(edit(text("flow_leakage.txt")))
+        flow.clocked_power(edit(text("flow_leakage_seq.txt")))
 
 
 @pytest.mark.parametrize("edit", [
     lambda report: "",
-    lambda report: report.replace("sg13g2_dlhq_1 3.0e-10", "sg13g2_dlhq_1 three"),
-    lambda report: report.replace("sg13g2_dlhq_1 3.0e-10", "sg13g2_dlhq_1 nan"),
-    lambda report: report.replace("sg13g2_dlhq_1 3.0e-10", "sg13g2_dlhq_1 -3.0e-10"),
-    lambda report: report.replace("sg13g2_dlhq_1 3.0e-10", "sg13g2_dlhq_1"),
-    lambda report: report + "cell seq/state sg13g2_dfrbpq_1 5.0e-10\n",
-    lambda report: report.replace("pin det_input input DET", "pin det_input inout DET"),
-    lambda report: report + "pin nowhere input DET\n",
-    lambda report: report.replace("port input DET", "port sideways DET"),
-    lambda report: report.replace("seq/", "sequencer/"),
+    lambda report: report.replace("sg13g2_lgcp_1 3.9e-10", "sg13g2_lgcp_1 three"),
+    lambda report: report.replace("sg13g2_lgcp_1 3.9e-10", "sg13g2_lgcp_1 nan"),
+    lambda report: report.replace("sg13g2_lgcp_1 3.9e-10", "sg13g2_lgcp_1 -3.9e-10"),
+    lambda report: report.replace("sg13g2_lgcp_1 3.9e-10", "sg13g2_lgcp_1"),
+    lambda report: report + "cell clock_gate sg13g2_lgcp_1 3.9e-10\n",
 ])
 def test_garbled_or_missing_cells_fail(edit):
     with pytest.raises(flow.FlowError):
-        flow.leakage_split(edit(text("flow_leakage.txt")))
+        flow.cell_leakage(edit(text("flow_leakage_seq.txt")))
