@@ -1,7 +1,10 @@
-"""rf_cal's transistor-level parts that stay powered: the sequencer domain's header and the kept bits."""
+"""rf_cal's transistor-level parts that stay powered: the sequencer domain's header, the kept bits and the
+whole hold asleep."""
+from pathlib import Path
+
 import numpy as np
 
-from rfmeas import bench, spice, waveform
+from rfmeas import bench, holdcheck, spice, waveform
 
 GROUPS = {"code": 8, "status": 3}  # kept bits by group, as rf_cal_hold.sv keeps them
 # Kept flags, as rf_cal_flags.sv: flops for start_held, ready and the sleep register (cleared by the reset),
@@ -24,6 +27,39 @@ EDGES = (50e-9, 70e-9)  # CLK rising, high for half of the 20 ns period, stopped
 FLAG_SWITCH = 62e-9
 STOP = 10e-3
 SAVED = ["vseq", "i(vhead)", "i(vkeep)"]
+
+# WHOLE HOLD ASLEEP
+# rf_cal_hold is taken through a power-on reset, a calibration whose sequencer is played by sources on the
+# SEQ_ pins, and a sleep request. The clock then stops low, and the current is read after the same quiet
+# stretch as in the cal_hold bench. The code and the override are those at the end of the vectors bench
+# (rtl/tb/rf_cal_hold_vectors_tb.sv), so the kept state is the one whose leakage cal_hold reads.
+HOLD_CODE = 7
+HOLD_EVENTS = (  # (ns, inputs set then), the sequencer's outputs just after a rising edge as from its flops
+    (0.0, {"RST_N": 0, "CAL_START": 0, "SLEEP_REQ": 0, "CODE_OVR_EN": 0, "CODE_OVR": 0x5A,
+           "SEQ_CALIBRATING": 0, "SEQ_SLEEP": 0, "SEQ_TRIAL": 0xFF, "SEQ_REP_WE": 0, "SEQ_REP_D": 0,
+           "SEQ_DET_EN": 0, "SEQ_STORE_STATUS": 0, "SEQ_STORE_CODE": 0, "SEQ_FAILED": 0, "SEQ_FLOOR": 0}),
+    (20.0, {"RST_N": 1}),
+    (35.5, {"SEQ_CALIBRATING": 1, "SEQ_STORE_STATUS": 1, "SEQ_TRIAL": 0x7F}),
+    (45.5, {"SEQ_STORE_STATUS": 0, "SEQ_TRIAL": HOLD_CODE}),
+    (55.5, {"SEQ_CALIBRATING": 0, "SEQ_STORE_STATUS": 1, "SEQ_STORE_CODE": 1}),
+    (65.5, {"SEQ_STORE_STATUS": 0, "SEQ_STORE_CODE": 0}),
+    (75.5, {"SEQ_TRIAL": 0xFF}),
+    (80.0, {"SLEEP_REQ": 1}),
+    # The header is off from 75 ns and the domain's supply settles near VSS, so its outputs end low.
+    (150.0, {"SEQ_TRIAL": 0}),
+)
+HOLD_BUSES = {"CODE_OVR": 8, "SEQ_TRIAL": 8, "CODE": 8, "CODE_OUT": 8}
+HOLD_EDGES = 10  # CLK rises at 5 ns and every 10 ns after, and stays low from 100 ns
+HOLD_KEPT = {"SLEEP": 1, "CODE": HOLD_CODE, "CODE_OUT": HOLD_CODE, "CAL_DONE": 1, "CAL_ERR": 0, "CAL_FLOOR": 0,
+             "REP_WE": 0, "REP_D": 0, "DET_EN": 0, "SEQ_ON": 0, "SEQ_READY": 0, "SEQ_START": 0, "SEQ_CLOCK_ON": 0}
+HOLD_CHECKS = (  # (ns, outputs expected then), None for the end of the run
+    (30.0, {"SEQ_READY": 1, "SEQ_ON": 1, "SEQ_START": 1, "CAL_DONE": 0, "CODE": 0xFF}),
+    (50.0, {"CODE": HOLD_CODE, "CODE_OUT": 0xFF, "CAL_DONE": 0, "SEQ_START": 0}),
+    (70.0, {"CODE_OUT": HOLD_CODE, "CAL_DONE": 1, "SEQ_READY": 1, "SEQ_CLOCK_ON": 0}),
+    (90.0, {"SLEEP": 1, "SEQ_ON": 0}),
+    (None, HOLD_KEPT),
+)
+HOLD_STEPS_END = 200e-9  # breakpoints every 1 ns up to here, as in cal_hold
 
 
 class RetentionError(RuntimeError):
@@ -140,15 +176,96 @@ def figures(time, signals, level, words):
     return {
         "header_off_na": header * 1e9,
         "keep_leakage_na": keep * 1e9,
-        "retention_sim_na": (header + keep) * 1e9,
         "header_drop_mv": drop * 1e3,
         "header_power_up_ns": rise * 1e9,
         "keep_bits_ok": bits_ok(expected, seen),
     }
 
 
+def bits(name, value):
+    """{pin: 0 or 1} of one port, a bus of HOLD_BUSES giving NAME0 upwards."""
+    if name not in HOLD_BUSES:
+        return {name: int(value)}
+    return {f"{name}{bit}": value >> bit & 1 for bit in range(HOLD_BUSES[name])}
+
+
+def hold_sources(pins, level):
+    """A PWL source on in_NAME for every input pin of rf_cal_hold from HOLD_EVENTS, and CLK. A pin that the
+    events leave undriven, or an event on no pin, raises."""
+    initial, levels, changes = {}, {}, {}
+    for at, inputs in HOLD_EVENTS:
+        for name, value in inputs.items():
+            for pin, bit in bits(name, value).items():
+                if pin not in pins:
+                    raise RetentionError(f"rf_cal_hold has no pin {pin}")
+                if at == 0:
+                    initial[pin] = levels[pin] = bit
+                elif pin not in levels:
+                    raise RetentionError(f"{pin} has no level at time 0")
+                elif bit != levels[pin]:
+                    changes.setdefault(pin, []).append((at * 1e-9, levels[pin], bit))
+                    levels[pin] = bit
+    outputs = {pin for name, value in HOLD_KEPT.items() for pin in bits(name, value)}
+    missing = [pin for pin in pins if pin not in levels and pin not in outputs and pin not in ("CLK", "VDD", "VSS")]
+    if missing:
+        raise RetentionError(f"no level for the pins {', '.join(missing)}")
+    clock = ["0 0"]
+    for edge in range(HOLD_EDGES):
+        rise = (5 + 10 * edge) * 1e-9
+        clock += [f"{rise:.5g} 0", f"{rise + EDGE:.5g} {level}", f"{rise + 5e-9:.5g} {level}",
+                  f"{rise + 5e-9 + EDGE:.5g} 0"]
+    lines = [f"Vin_CLK in_CLK 0 PWL({' '.join(clock)})"]
+    for pin in sorted(levels):
+        points = [f"0 {level * initial[pin]}"]
+        for at, old, new in changes.get(pin, []):
+            points += [f"{at - EDGE:.5g} {level * old}", f"{at:.5g} {level * new}"]
+        lines.append(f"Vin_{pin} in_{pin} 0 PWL({' '.join(points)})")
+    return lines
+
+
+def hold_state_errors(time, signals, level, stop):
+    """Outputs of the hold that differ from HOLD_CHECKS, as text; a level between 0.3 and 0.7 of the supply
+    counts as wrong."""
+    errors = []
+    for at, expected in HOLD_CHECKS:
+        when = stop if at is None else at * 1e-9
+        for name, value in expected.items():
+            for pin, bit in bits(name, value).items():
+                seen = waveform.logic_at(time, signals[pin], when, level)
+                if seen != bit:
+                    errors.append(f"{pin} is {seen} at {when * 1e9:.6g} ns, {bit} expected")
+    return errors
+
+
+def hold_asleep(folder, level):
+    """Current (A) drawn by the whole rf_cal_hold in the state it keeps asleep after a calibration."""
+    pins = holdcheck.hold_pins()
+    outputs = sorted({pin for name, value in HOLD_KEPT.items() for pin in bits(name, value)})
+    nodes = {pin: pin if pin in outputs else f"in_{pin}" for pin in pins} | {"VDD": "VDDH", "VSS": "VSS"}
+    saved = [f"v({pin})" for pin in outputs] + ["i(vhold)"]
+    body = [f".include {bench.ROOT}/spice/rf_cal_keep.sp", f".include {bench.ROOT}/spice/rf_cal_hold.sp",
+            "Vss VSS 0 0", f"Vhold VDDH 0 {level}", *hold_sources(pins, level), *holdcheck.step_lines(HOLD_STEPS_END),
+            f"Xhold {' '.join(nodes[pin] for pin in pins)} rf_cal_hold", bench.GEAR,
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved),
+            f"tran 20p {STOP:.5g} 0 {STOP / 20:.4g}", "wrdata hold.txt " + " ".join(saved), ".endc"]
+    spice.run(bench.deck("rf_cal hold asleep after a calibration, clock stopped", body), folder, "hold")
+    time, signals = waveform.read_wrdata(folder / "hold.txt", outputs + ["i(vhold)"])
+    errors = hold_state_errors(time, signals, level, time[-1])
+    if errors:
+        raise RetentionError("the hold did not reach its kept state: " + "; ".join(errors[:8]))
+    return holdcheck.settled_current(time, signals["i(vhold)"], STOP / 2)
+
+
+def rf_cal_asleep(found):
+    """rf_cal's current asleep (nA): the hold's leakage and the header's off current."""
+    parts = [found["hold_leakage_na"], found["header_off_na"]]
+    if not all(np.isfinite(part) and part > 0 for part in parts):
+        raise RetentionError(f"rf_cal's parts asleep are not currents drawn: {parts}")
+    return sum(parts)
+
+
 def run(folder=None):
-    folder = folder or bench.folder()
+    folder = Path(folder or bench.folder())
     level = bench.vdd()
     words = patterns()
     saved = SAVED + [node for group, width in (GROUPS | {"flags": FLAGS}).items() for node in bit_nodes(group, width)]
@@ -159,4 +276,11 @@ def run(folder=None):
             f"tran 20p {STOP:.4g} 0 {STOP / 20:.4g}", "wrdata wave.txt " + " ".join(vectors), ".endc"]
     spice.run(bench.deck("rf_cal kept bits and the sequencer domain's header", body), folder, "retention")
     time, signals = waveform.read_wrdata(folder / "wave.txt", saved)
-    return figures(time, signals, level, words)
+    found = figures(time, signals, level, words)
+
+    # RF_CAL ASLEEP
+    # Every part of rf_cal that stays powered: no kit cell of it stays on, so the hold and the header's off
+    # current are the whole of it.
+    found["hold_leakage_na"] = hold_asleep(folder, level) * 1e9
+    found["rf_cal_asleep_na"] = rf_cal_asleep(found)
+    return found

@@ -138,6 +138,16 @@ def settled_current(time, amps, start):
     return end
 
 
+def hold_pins(text=None):
+    """rf_cal_hold's pins in the order of its .subckt line."""
+    if text is None:
+        text = (bench.ROOT / "spice/rf_cal_hold.sp").read_text()
+    order = [line for line in text.splitlines() if line.startswith(".subckt rf_cal_hold ")]
+    if len(order) != 1:
+        raise HoldError("spice/rf_cal_hold.sp holds no rf_cal_hold")
+    return order[0].split()[2:]
+
+
 def vectors(folder):
     """The vectors bench compiled and run in Icarus; its output text."""
     folder = Path(folder)
@@ -158,10 +168,7 @@ def run(folder=None):
     folder = Path(folder or bench.folder())
     level = bench.vdd()
     inputs, outputs, rows = read_vectors(vectors(folder))
-    order = [line for line in (bench.ROOT / "spice/rf_cal_hold.sp").read_text().splitlines() if line.startswith(".subckt rf_cal_hold ")]
-    if len(order) != 1:
-        raise HoldError("spice/rf_cal_hold.sp holds no rf_cal_hold")
-    pins = order[0].split()[2:]
+    pins = hold_pins()
     nodes = {name: f"in_{name}" for name in inputs} | {name: name for name in outputs} | {"VDD": "VDDH", "VSS": "VSS"}
     missing = [pin for pin in pins if pin not in nodes]
     if missing:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rfmeas import cal_retention
+from rfmeas import cal_retention, holdcheck
 
 
 def test_every_kept_bit_flips_between_the_two_words():
@@ -112,7 +112,6 @@ def test_figures_of_a_clean_record():
     found = cal_retention.figures(*record(words), 1.2, words)
     assert found["keep_bits_ok"] == 53
     assert found["header_off_na"] == pytest.approx(0.2) and found["keep_leakage_na"] == pytest.approx(0.15)
-    assert found["retention_sim_na"] == pytest.approx(0.35)
 
 
 def test_figures_count_a_store_that_did_not_take():
@@ -142,3 +141,93 @@ def test_figures_without_a_record_fail():
     del signals["i(vkeep)"]
     with pytest.raises(KeyError):
         cal_retention.figures(time, signals, 1.2, words)
+
+
+# WHOLE HOLD ASLEEP
+PINS = holdcheck.hold_pins()
+
+
+def source(lines, name):
+    return next(line for line in lines if line.startswith(f"Vin_{name} "))
+
+
+def test_hold_sources_drive_every_input_once():
+    lines = cal_retention.hold_sources(PINS, 1.2)
+    driven = sorted(line.split()[0][len("Vin_"):] for line in lines)
+    outputs = {pin for name, value in cal_retention.HOLD_KEPT.items() for pin in cal_retention.bits(name, value)}
+    assert driven == sorted(pin for pin in PINS if pin not in outputs | {"VDD", "VSS"})
+
+
+def test_hold_sources_release_the_reset_and_store_the_code():
+    lines = cal_retention.hold_sources(PINS, 1.2)
+    assert source(lines, "RST_N") == "Vin_RST_N in_RST_N 0 PWL(0 0.0 1.995e-08 0.0 2e-08 1.2)"
+    # code 7 keeps bits 0 to 2 high through the trials, and bit 3 falls at the result's trial
+    assert source(lines, "SEQ_TRIAL0").startswith("Vin_SEQ_TRIAL0 in_SEQ_TRIAL0 0 PWL(0 1.2 1.4995e-07 1.2 1.5e-07 0.0)")
+    assert "4.545e-08 1.2 4.55e-08 0.0" in source(lines, "SEQ_TRIAL3")
+    assert source(lines, "CODE_OVR1").endswith("PWL(0 1.2)") and source(lines, "CODE_OVR0").endswith("PWL(0 0.0)")
+
+
+def test_hold_clock_rises_ten_times_and_ends_low():
+    clock = source(cal_retention.hold_sources(PINS, 1.2), "CLK")
+    points = clock[clock.index("(") + 1:-1].split()
+    levels = [float(value) for value in points[1::2]]
+    rises = sum(1 for before, after in zip(levels, levels[1:]) if before == 0 and after == 1.2)
+    assert rises == cal_retention.HOLD_EDGES == 10 and levels[-1] == 0
+    assert "9.5e-08 0 9.505e-08 1.2" in clock
+
+
+def test_hold_sources_refuse_a_missing_or_unknown_pin():
+    with pytest.raises(cal_retention.RetentionError):
+        cal_retention.hold_sources([pin for pin in PINS if pin != "SEQ_FLOOR"] + ["SEQ_SPARE"], 1.2)
+    with pytest.raises(cal_retention.RetentionError):
+        cal_retention.hold_sources([pin for pin in PINS if pin != "CAL_START"], 1.2)
+
+
+def hold_record(level=1.2, stop=10e-3):
+    """The hold's outputs as HOLD_CHECKS expects them, each check's level held from its time to the next."""
+    time = np.append(np.arange(2000) * 0.1e-9, stop)
+    signals = {}
+    for (at, expected), start in zip(cal_retention.HOLD_CHECKS, (25e-9, 35e-9, 65e-9, 85e-9, 95e-9)):
+        for name, value in expected.items():
+            for pin, bit in cal_retention.bits(name, value).items():
+                signals.setdefault(pin, np.zeros_like(time))
+                signals[pin][time >= start] = level * bit
+    return time, signals
+
+
+def test_hold_reaching_its_kept_state_has_no_error():
+    time, signals = hold_record()
+    assert cal_retention.hold_state_errors(time, signals, 1.2, time[-1]) == []
+
+
+@pytest.mark.parametrize("pin, at", [("CODE_OUT2", None), ("SEQ_READY", 30.0), ("SLEEP", None)])
+def test_a_wrong_hold_output_is_found_where_it_is(pin, at):
+    time, signals = hold_record()
+    signals[pin] = 1.2 - signals[pin]
+    errors = cal_retention.hold_state_errors(time, signals, 1.2, time[-1])
+    assert errors and all(error.startswith(f"{pin} is ") for error in errors)
+    where = f"{(time[-1] * 1e9 if at is None else at):.6g} ns"
+    assert any(where in error for error in errors)
+
+
+def test_a_hold_output_between_the_rails_is_wrong():
+    time, signals = hold_record()
+    signals["CAL_DONE"] = np.full_like(time, 0.6)
+    errors = cal_retention.hold_state_errors(time, signals, 1.2, time[-1])
+    assert len(errors) == 4 and all("CAL_DONE is None" in error for error in errors)
+
+
+def test_bus_bits_low_first():
+    assert cal_retention.bits("CODE", 0b110) == {f"CODE{bit}": int(bit in (1, 2)) for bit in range(8)}
+    assert cal_retention.bits("SLEEP", 1) == {"SLEEP": 1}
+
+
+def test_rf_cal_asleep_adds_the_hold_and_the_header():
+    assert cal_retention.rf_cal_asleep({"hold_leakage_na": 0.69, "header_off_na": 0.19}) == pytest.approx(0.88)
+
+
+@pytest.mark.parametrize("found", [{"hold_leakage_na": 0.69}, {"hold_leakage_na": -0.69, "header_off_na": 0.19},
+                                   {"hold_leakage_na": 0.69, "header_off_na": float("nan")}])
+def test_rf_cal_asleep_without_both_parts_fails(found):
+    with pytest.raises((KeyError, cal_retention.RetentionError)):
+        cal_retention.rf_cal_asleep(found)
