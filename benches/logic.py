@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rfmeas import cosim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = cosim.SOURCES
+RTL = cosim.SOURCES  # rf_cal's behavioural model, the hold as RTL
 BENCH = ROOT / "rtl/tb/rf_cal_tb.sv"
 RESET = ROOT / "rtl/tb/rf_cal_reset_tb.sv"
 CASES = ROOT / "tests/cases/rf_cal_model_cases.svh"

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from rfmeas import bench, spice, trim, waveform
 
+# rf_cal's behavioural model. In the product the hold is spice/rf_cal_hold.sp, which the cal_hold bench shows
+# equal to this RTL hold on its vectors, so the sleeping benches take SLEEP and CODE from the model.
 SOURCES = [bench.ROOT / "rtl" / name for name in ("rf_cal_seq.sv", "rf_cal_keep.sv", "rf_cal_flags.sv", "rf_cal_hold.sv", "rf_cal.sv")]
 # The sequencer's clock gate is a kit cell, simulated from the kit's own model. The model files go in as
 # libraries, ahead of the sources, and their timescale (1 ns) carries over to files that set none.

@@ -48,7 +48,7 @@ def break_even(saved, wake_charge):
 
 def ip_mean(core_asleep, array_settled, array_mean, wake_charge, interval, cal=0.0):
     """The IP's average over one sleep of interval seconds: the core asleep with the array's settled current
-    replaced by its mean over the sleep, rf_cal's always-on part, and the wake charge spread over the sleep."""
+    replaced by its mean over the sleep, rf_cal's part asleep, and the wake charge spread over the sleep."""
     if not interval > 0 or min(core_asleep, array_settled, array_mean, wake_charge, cal) < 0:
         raise ValueError("currents, charge and interval must not be negative, and the interval must be positive")
     if array_settled > core_asleep:

@@ -1,4 +1,9 @@
-// Clamp calibration: an always-on hold and a sequencer in a domain switched by a header.
+// Behavioural model of the clamp calibration: an always-on hold and a sequencer in a switched domain.
+
+// The product synthesizes rf_cal_seq alone (flow/config.mk). Its always-on hold is spice/rf_cal_hold.sp in
+// minimum devices and the domain's header spice/rf_cal_header.sp. This model, with rf_cal_hold.sv, is what
+// the logic bench and the sleeping benches' d_cosim run, and the cal_hold bench replays its hold's vectors on
+// the transistor hold with no bit differing.
 
 // The sequencer's domain is powered only while a start is pending or a calibration runs. SEQ_ON drives
 // the domain's header. A functional reset during a calibration abandons it: the sequencer returns to

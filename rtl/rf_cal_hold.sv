@@ -1,5 +1,6 @@
-// Always-on part of rf_cal: kept code, status and sleep register, start flags and the sequencer's power.
+// Behavioural model of rf_cal's always-on hold, which the product builds as spice/rf_cal_hold.sp.
 
+// It keeps the code, the status and the sleep register, holds the start flags and powers the sequencer.
 // Only the power-on reset and the sequencer's isolated writes set the kept code and status, so a
 // power-up of the sequencer's domain or a functional reset can never change them.
 module rf_cal_hold #(

@@ -2,7 +2,7 @@
 
 usage: plot_retention.py SPEC_RUN
 SPEC_RUN is the spec folder of a `signoff run` of signoff/rf16x16.toml; the model, retention and wake benches
-give each corner's figures, and the flow and cal_retention benches rf_cal's part at tt.
+give each corner's figures, and the cal_retention bench rf_cal's part (its hold and header, simulated).
 """
 import sys
 from pathlib import Path
@@ -20,15 +20,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def corner_means(spec, corner):
-    """(intervals in s, IP average in A) at one corner; rf_cal's part is counted at tt only, where the kit's
-    typical Liberty applies."""
+    """(intervals in s, IP average in A) at one corner."""
     model = figures(spec / f"model/{corner}/command.log")
     core = figures(spec / f"retention/{corner}/command.log")
     wake = figures(spec / f"wake/{corner}/command.log")
-    cal = 0.0
-    if corner == "tt":
-        cal = figures(spec / "flow/tt/command.log")["leakage_typ_always_on_na"] * 1e-9
-        cal += figures(spec / "cal_retention/tt/command.log")["header_off_na"] * 1e-9
+    cal = figures(spec / f"cal_retention/{corner}/command.log")["rf_cal_asleep_na"] * 1e-9
     means = [average.ip_mean(core["core_asleep_na"] * 1e-9, model["model_sleep_current_na"] * 1e-9,
                              model[f"array_mean_{interval * 1e3:g}ms_na"] * 1e-9, wake["wake_charge_pc"] * 1e-12,
                              interval, cal)
@@ -43,9 +39,8 @@ def main():
     fig, axis = plt.subplots(figsize=FIGURE)
     for corner in CORNERS:
         intervals, means = corner_means(spec, corner)
-        label = f"{corner} (with rf_cal)" if corner == "tt" else f"{corner} (core only)"
         axis.loglog([interval * 1e3 for interval in intervals], [mean * 1e9 for mean in means], "o-",
-                    color=COLOURS[corner], lw=1, ms=3, label=label)
+                    color=COLOURS[corner], lw=1, ms=3, label=corner)
     axis.set(xlabel="sleep interval (ms)", ylabel="average current (nA)")
     axis.legend(fontsize=7, frameon=False)
     axis.set_title("IP average over a sleep and its wake, model with the benches' figures", fontsize=8)
