@@ -13,7 +13,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# The neighbours are the transistor hold's flops and isolation, which leave 40% of the cycle on each side.
+# The neighbours are the transistor hold and rf_core, which leave 40% of the cycle on each side.
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]
