@@ -151,3 +151,8 @@ The checkerboard's sleep runs and the wake bench now take SLEEP from rf_cal thro
 After attempt 5 a checkerboard corner still needs 50 cycles at about 35 CPU-s a cycle, about 34 CPU-min with its calibration and two operating points, so the five corners alone take about 170 CPU-min, nearly the whole budget of 180. Its 50 cycles are the fewest that write each pattern, read it awake and read it again after a sleep (the table above), and most of a cycle is device evaluation of about 4,300 PSP devices at about five Newton iterations a point. Meeting the budget needs about 1.4 times less CPU for the whole run (255.0 CPU-min against 180) than this bench set and ngspice give. The budget stays in `signoff/pending` with these five attempts.
 
 After attempt 6 the run of 7dc6cc4 took 240.5 CPU-min, and the clean-clone run of 09d3875, with the flow run once, took 229.0 CPU-min and 1987 s, with the same figures, and the run of a1500f8 (comments and documents changed) 236.2 CPU-min and 2065 s, about 3% apart on the same work. The checkerboard is still more than half of it: its five corners run at once on a full machine, where a whole-macro transient costs about 50% more CPU than alone (1463 and 1524 CPU-s at tt in development runs beside other work, against 1554 to 1740 a corner in CI). The budget stays in `signoff/pending`.
+
+7. Work repeated between benches, after counting the calibration searches of one CI run:
+   - The checkerboard, wake, replica_trim and model benches, and sleep_leakage at ff, each ran the same calibration search on the same blocks at the same corner, about a CPU-minute each. The search is now made by whichever of them asks first and read back by the others (`rfmeas/shared.py`). Its key is a digest of the corner's header (corner, temperature, supply and seed), of the searched blocks as the bench's netlist defines them, of the pattern and grid, and of the project's measurement code and circuits, so a mismatch sample, a planted fault or any change to a searched block makes a search of its own. A bench that asks while another makes it waits for it. At tt, replica_trim run beside the wake bench read the wake bench's search (code 8, rail 0.6431 V, the same trials) and took 4.9 CPU-s against about 60.
+   - The retention bench ran a search and two short decks at every corner. The wake bench starts asleep on the same settled rail, so it now holds CLK stopped for its first 100 ns and reads the core asleep there, and runs the awake and idle deck beside its wake (doc/retention.md). At tt the asleep figure moved from 7.640 to 7.649 nA and the awake figure stayed at 19.52 nA.
+   - A looser truncation tolerance was measured again on the whole write-and-read run of the checkerboard at tt (175 ns, extracted column, reltol 1e-3). trtol 14 and 20 took 10009 and 10306 Newton iterations against 10989 at the default 7, with 1341 and 1194 accepted points against 1738: the longer steps needed more iterations each, so the run's time fell by at most 9% and trtol was left at its default.
