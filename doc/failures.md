@@ -183,10 +183,43 @@ Held by a voltage source, the rail gave an operating point that failed at every 
 ## Two planted faults no longer caught
 
 The clean-clone CI run of 7dc6cc4 caught the logic fault but not the two circuit faults:
-- `clamp_group_b_unit_top.patch` changes rf_footslice's schematic alone. The benches now simulate the project's own extraction of the drawn column, and signoff checks that it matches the schematic, so with the patch the model bench gave no value instead of a missed row. The column's drawing script refuses clamp groups of unequal fingers, so the fault cannot be drawn as it stands either.
-- `replica_bitline_low.patch` still grounds RWBLB whenever REP_D is high, but with the read foot's replica it moved the calibrated code only at fs (3 to 2) and left the other corners' codes unchanged, so cal_code_floor stayed met.
+- `clamp_group_b_unit_top.patch` changes rf_footslice's schematic alone. The benches now simulate the project's own extraction of the drawn column, and signoff checks that it matches the schematic, so with the patch the model bench gave no value instead of a missed row. The drawing script takes a group's finger count from its top level and draws every level with it, so the patched group B comes out at one finger throughout. `signoff extract` then finds XBN1 to XBN6 at 0.8 um against 6.4 um in the schematic (scratch copy of b1f481e with the patch). The fault cannot be drawn unless the script learns per-level finger counts.
+- `replica_bitline_low.patch` still grounds RWBLB whenever REP_D is high, but with the read foot it moved the calibrated code only at fs (3 to 2) and left the other corners' codes unchanged, so cal_code_floor stayed met.
 
-Both stand in `signoff/pending` as missed faults. Not fixed yet.
+We traced the second one with replica_trim at tt and fs, with and without the patch, and with a deck of the replica alone (`benches/unit/replica_qb.sp`, run by `tools/ngdev.py`, schematic). The grounded RWBLB still strengthens the replica's 1 as it did before the read foot. What moved is the array's push into the rail, and before the read foot the fault was caught at fs with only a millivolt to spare.
+
+| Figure | fs | tt |
+|---|---|---|
+| loss rail, clean / with the patch (V) | 0.5234 / 0.5387 | 0.6465 / 0.6477 |
+| current drawn from QB by the access device, 40 mV below the loss rail, with the patch (pA) | 98 | 2.2 |
+| current PU_B drives into QB there (pA) | 181 | 42 |
+| replica's own read gate current from QB (pA) | 0.07 | 0.015 |
+
+The loss rails are replica_trim's (extracted column, b1f481e) and the currents come from the block deck. The leak through the access device is comparable with the crowbar current of PU_B only at fs (fast NMOS, slow PMOS, 85 C), so only there does it lift the loss rail by more than a code step. The replica's read foot plays no part.
+
+Every trial that ran at fs woke with DET high, with and without the patch. The weak end of the search is set by the loss limit (the lower of the loss rail and the fold rail), above which a code counts as lost without a trial. The patch therefore acts through that limit alone, and it catches the search only where code 1's rail lies below the faulted limit:
+
+| Revision, fs, schematic | Faulted fold rail (V) | Rail at code 1 (V) | Array and replica push at 0.535 V (nA) | Code |
+|---|---|---|---|---|
+| 99c2fe6, before the read foot | 0.5383 | 0.5374 | 0.418 | 1 |
+| b1f481e | 0.5383 | 0.5393 | 0.467 | 2 |
+
+With the read stacks on the lifted foot, the sleeping array pushes 12% more into the rail near the loss rail. The likely path is the read device of each cell storing 1, whose gate (QB, on the rail) faced a channel at VSS and now faces the foot at 0.88 V, so its tunnelling flows into the rail rather than out of it. We did not split the push by device. Code 1's rail rose by 1.9 mV and now lies 1.0 mV above the faulted fold rail (0.3 mV on the extracted column), so the search keeps code 2 and cal_code_floor is met. ss, ff and sf were not rerun for this trace.
+
+Fix: both stay in `signoff/pending` as missed faults. Two faults that are caught were added beside them:
+- `clamp_select_g6_on_fon.patch` gates G6's select by FON instead of SLP, so the B groups on CODE6 never clamp in sleep. Calibration keeps no code with CODE6 set at any corner, so only the model's rail steps see it (model_clamp_steps).
+- `replica_bleed_tenth.patch` types the replica's bleed at 0.6 um instead of 6.0 um, so the replica holds its 1 to a higher rail and calibration settles weaker (cal_code_floor at fs, where the search ends on code 0 with CAL_FLOOR).
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| model_clamp_steps, clean (mV) | 6.99 | | | | |
+| model_clamp_steps, G6 on FON (mV) | 565 | 138 | 151 | 113 | 264 |
+| calibrated code, clean | 8 | 41 | 25 | 34 | 3 |
+| calibrated code, G6 on FON | 8 | 41 | 25 | 34 | 3 |
+| calibrated code, bleed at 0.6 um | 3 | 4 | 13 | 17 | 0 |
+| hold SNM at the calibrated rail, bleed at 0.6 um (mV) | 169 | 186 | 136 | 141 | not taken at code 0 |
+
+The figures come from `signoff sim` of the model and replica_trim benches on b1f481e (extracted column), the faulted ones on a scratch copy with the patch applied. The clean codes other than tt and fs are those of the CI run of 7dc6cc4, and the clean model was run at tt alone. The bleed fault also takes hold_margin_every_corner under its 163 mV at ff and sf. The faults check itself (`signoff run signoff/rf16x16.toml --only faults`) was not run, because without a spec check in the same run it runs the whole spec check clean first, every bench at every corner.
 
 ## The model missed the cells' leakage once the read device stopped tunnelling
 

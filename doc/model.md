@@ -37,6 +37,6 @@ The sleep current agrees well because most of it is set by the cell supply throu
 | model_clamp_steps | largest rail-step difference from the calibrated code up | at most 20 mV | five |
 | model_snm_agrees | model SNM minus one cell's butterfly | within 10 mV | five |
 
-The planted fault `tests/faults/clamp_group_b_unit_top.patch` types the top level of clamp group B with group C's one-finger line. The model, which counts every code as that many units, then steps by 42.7 mV more than the transistors at tt, and `model_clamp_steps` fails; `model_leakage` alone would not see it (1.73% with the fault).
+The planted fault `tests/faults/clamp_group_b_unit_top.patch` types the top level of clamp group B with group C's one-finger line. The model, which counts every code as that many units, then steps by 42.7 mV more than the transistors at tt, and `model_clamp_steps` fails; `model_leakage` alone would not see it (1.73% with the fault). Since the benches moved to the extracted column that fault gives no value, because signoff finds that the extraction of the drawn column no longer matches the patched schematic (doc/failures.md). The planted fault `tests/faults/clamp_select_g6_on_fon.patch` gates the select line G6 by FON, so the B groups on CODE6 never clamp in sleep and the transistors' rail at code 64 is code 0's. The largest step difference then reaches 565 mV at tt and 113 to 264 mV at the other corners, against 6.99 mV clean at tt (`signoff sim` of the model bench on b1f481e, extracted column, the faulted runs on a copy with the patch applied), while the calibrated codes stay as they were.
 
 The model bench also writes `model_holds.json` (the replica's hold or loss at every code, after the trial sleep) and `model_codes.csv` (rails and currents at every code). `make cal-cases` runs it at the five corners and `tools/write_cal_cases.py` turns the five records into the logic bench's cases (`tests/cases/rf_cal_model_cases.svh`).
