@@ -62,7 +62,7 @@ Figures come from the clean-clone run of `.ci/run` on revision 7dc6cc4 (`signoff
 | array and replica asleep / awake (nA), printed | 0.8 asleep at tt | 0.49 / 5.37 | 0.016 / 0.40 | 125 / 367 | 0.49 / 1.64 | 7.19 / 56.6 |
 | charge of one wake (pC), printed | | 1.03 | 0.84 | 1.21 | 0.87 | 0.88 |
 
-The logic's self-checking bench finds no failure in its checks, the reset test no unknown output, and rf_cal routes through the stock flow with no violation after detailed routing. rf_cal's always-on part, which the IP's retention current adds to the core's, leaks 17.5 nA at the kit's typical library (1.20 V 25 C, row retention_cal_typical, open), and 87.3 and 34.6 nA at its slow (1.08 V 125 C) and fast (1.32 V -40 C) libraries (flow bench, development run of the revision that split rf_cal), plus 0.19 nA through the sequencer domain's header at tt (cal_retention, schematic). The kit has no Liberty at the ss, ff, sf and fs conditions of the rows, so rf_cal's part is stated at tt alone. The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.538 ns at ss 0 C against 0.6 ns, with zero DRC errors and an LVS match.
+The logic's self-checking bench finds no failure in its checks, the reset test no unknown output, and rf_cal's sequencer domain (rf_cal_seq with its clock gate) routes through the stock flow with no violation after detailed routing. rf_cal's always-on part is its transistor-level hold and the header of the sequencer's domain. Asleep with CLK stopped they draw 0.88 nA at tt (hold 0.69, header off 0.19), 0.07 at ss, 118 at ff, 1.00 at sf and 17.1 nA at fs (cal_retention, schematic, development runs), against 2 nA at tt (row retention_cal_typical). The whole-macro benches run rtl/rf_cal.sv, whose hold is the behavioural model of the transistor hold, through d_cosim, and the cal_hold bench shows the two equal on the RTL's vectors at tt. The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.538 ns at ss 0 C against 0.6 ns, with zero DRC errors and an LVS match.
 
 The CI run of 7dc6cc4 took 2063 s and 240.5 CPU-min on 8 cores, and that of 09d3875, with the flow run once, 1987 s and 229.0 CPU-min, against a budget of 180 CPU-min, which stands in `signoff/pending` (doc/cpu.md). The run of 09d3875 ended in SIGNOFF PASS for the column and SIGNOFF OPEN for rf16x16. Every whole-macro transient ran to its end at its first tolerance (no retries).
 
@@ -80,8 +80,8 @@ The CI run of 7dc6cc4 took 2063 s and 240.5 CPU-min on 8 cores, and that of 09d3
 | rf_dout | spice/rf_dout.sp | output latch and Q buffer |
 | rf_footdrv | spice/rf_footdrv.sp | active-path gate driver and clamp select lines |
 | rf_core | spice/rf_core.sp | the level above, included by the benches |
-| rf_cal | rtl/rf_cal.sv, rtl/rf_cal_hold.sv, rtl/rf_cal_seq.sv, flow/ | calibration: an always-on hold and a sequencer in a header-switched domain with a gated clock, through the kit's stock OpenROAD flow |
-| rf_cal_header, rf_cal_keep, rf_cal_hold | spice/rf_cal_header.sp, spice/rf_cal_keep.sp, spice/rf_cal_hold.sp | the sequencer domain's header, the kept bits and the whole hold in minimum devices; checked as blocks, not yet in rf_core |
+| rf_cal | rtl/rf_cal_seq.sv, flow/ | calibration sequencer in a header-switched domain with a gated clock, through the kit's stock OpenROAD flow; rtl/rf_cal.sv with rtl/rf_cal_hold.sv is the behavioural model of the whole rf_cal |
+| rf_cal_header, rf_cal_keep, rf_cal_hold | spice/rf_cal_header.sp, spice/rf_cal_keep.sp, spice/rf_cal_hold.sp | rf_cal's always-on part: the sequencer domain's header, the kept bits and the whole hold in minimum devices; checked as blocks, not yet instanced in rf_core |
 
 ![rf_column layout](doc/rf_column_layout.png)
 

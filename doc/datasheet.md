@@ -56,7 +56,7 @@ SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core, and SEQ
 
 **Sleep with CLK stopped.** CLK may stop low once SLEEP is high. rf_cal's sequencer domain is then off, and its always-on hold keeps CODE, SLEEP and the status with no clock. To wake, CLK restarts with SLEEP_REQ low set up before its first rising edge n: SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1. CLK must run through a calibration and while a start is pending.
 
-**Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. Its sequencer sits in a domain switched by a header of kit devices, powered while a start is pending or a calibration runs and never by SLEEP, so the trial sleeps run with the wait counter powered. Its outputs are isolated until the domain is up, and the domain's own reset clears its flip-flops only. While the macro is awake and not calibrating, the sequencer's clock is gated (51 uW at 100 MHz against 410 uW with the gate open, typical library). For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so the array's contents are lost in a calibration and must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it: CODE returns to the kept result, and the macro stays awake with CAL_DONE low until a CAL_START completes a new one. A CAL_START of one cycle is held by an always-on flag, so it is not lost while the domain powers up. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
+**Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. Its sequencer sits in a domain switched by a header of kit devices, powered while a start is pending or a calibration runs and never by SLEEP, so the trial sleeps run with the wait counter powered. Its outputs are isolated until the domain is up, and the domain's own reset clears its flip-flops only. While the macro is awake and not calibrating, the sequencer's clock is gated (1.7 uW in the domain at 100 MHz against 361 uW with the gate open, typical library; the transistor hold's own clocked power is not measured). For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so the array's contents are lost in a calibration and must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it: CODE returns to the kept result, and the macro stays awake with CAL_DONE low until a CAL_START completes a new one. A CAL_START of one cycle is held by an always-on flag, so it is not lost while the domain powers up. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
 
 **Override.** With CODE_OVR_EN high while RST_N is low, no calibration runs. CAL_DONE is set at once, CODE and CODE_OUT take CODE_OVR, and SLEEP takes the value of SLEEP_REQ without a clock edge, so that a part can start asleep. After the release SLEEP follows SLEEP_REQ through its register, with no step at the release. SLEEP_REQ and CODE_OVR must be steady around the release. A CAL_START after an override calibrates as usual.
 
@@ -72,45 +72,7 @@ SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core, and SEQ
 
 The trial sleep of 2^25 cycles is 5.3 times the rail's settling time at ss 0 C, 63.7 ms from VSS to 5 mV below the settled rail at the calibrated code (model, `make cal-cases` on revision c500f3f). The model's settling times at the other corners are 5.4 ms (tt), 0.027 ms (ff), 4.8 ms (sf) and 0.29 ms (fs).
 
-rf_cal is routed through the kit's stock OpenROAD flow (`signoff sim signoff/rf16x16.toml flow`) with a 10 ns clock, 4 ns of input and output delay and 5% derate. After routing, the worst setup slack is 3.34 ns and the worst hold slack 0.072 ns over the slow (1.08 V 125 C) and fast (1.32 V -40 C) libraries, with no violation left after detailed routing (development run of the revision that split rf_cal into its hold and sequencer).
-
-SLEEP_REQ is a synchronous input of rf_cal, timed by the flow with 4 ns of input delay after CLK rising. In the wake bench with rf_cal, SLEEP at the core fell 274 to 326 ps after the edge that sampled SLEEP_REQ low and 9.55 to 9.65 ns before the read's edge, and the read after it was correct at every corner.
-
-## Electrical characteristics
-
-Bench figures are from the clean-clone CI run of revision 7dc6cc4 (`signoff run signoff/rf16x16.toml`, its spec/table.md and the benches' logs), with the drawn column extracted and SLEEP from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The model's figures are from the model bench in the same run. The read access at tt is from `signoff sim signoff/rf16x16.toml read_access --corner tt --at temp=25` on revision 464123b, before the read foot, outside CI.
-
-| Figure | tt | ss | ff | sf | fs | Source |
-|---|---|---|---|---|---|---|
-| Supply (V), temperature (C) | 1.20, 25 | 1.08, 0 | 1.32, 85 | 1.08, 0 | 1.08, 85 | |
-| Calibrated clamp code | 8 | 41 | 25 | 34 | 3 | extracted |
-| Sleep rail at the code (V) | 0.643 | 0.491 | 0.738 | 0.510 | 0.517 | extracted |
-| Replica loss rail (V) | 0.646 | 0.493 | 0.740 | 0.513 | 0.523 | extracted |
-| Array hold SNM at the code, nominal (mV) | 226 | 255 | 213 | 204 | 229 | extracted |
-| Sleep current from VDDA at the code, array and replica (nA) | 0.49 | 0.016 | 124.8 | 0.49 | 7.19 | extracted |
-| Model's own calibrated code | 7 | 91 | 22 | 29 | 3 | model |
-| Read access, CLK pin to Q (ns) | 1.30 (before the read foot) | 2.57 (0 C), 2.63 (85 C) | | | | extracted |
-| Wake to first valid read, from rf_cal's SLEEP falling (ns) | 11.38 | 12.26 | 10.98 | 11.84 | 11.83 | extracted, with rf_cal |
-| SLEEP at the core falling before the read's CLK edge (ns) | 9.62 | 9.56 | 9.66 | 9.60 | 9.58 | extracted, with rf_cal |
-| CLK edge to SLEEP falling at the core (ps) | 294 | 320 | 271 | 297 | 316 | extracted, with rf_cal |
-| Charge of one wake beyond a sleeping cycle (pC) | 1.03 | 0.84 | 1.21 | 0.87 | 0.88 | extracted, with rf_cal |
-| Write release after the word line (ps) | 529 | 862 | 404 | 701 | 648 | extracted |
-| Peak active VVSS (mV) | 19 | 15 | 27 | 18 | 16 | extracted |
-
-- Active power with both ports toggling every cycle at 100 MHz, tt: 249 uW (extracted).
-- Sleep current over the ungated array at ff 85 C: 35.9% (124.8 nA against 348.0 nA, extracted).
-- Array hold SNM at the calibrated code over 30 seeded mismatch samples at tt: 176.8 mV at mean minus 3 sigma against at least 50 mV (extracted). No sample raised CAL_FLOOR or CAL_ERR.
-- The sleep currents in this table count what VDDA delivers to the array and the replica; the whole IP is in the next section.
-
-The curves are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`): the rail and current against code and the search trace from the model runs of `make cal-cases` on revision c500f3f, the butterfly and the read from the CI run of c37c1fc.
-
-![Sleep rail and current against the clamp code](datasheet_rail_current.png)
-
-The rail against code is the transistors' composed rail (array, replica and footer by Kirchhoff's law, solid) and the model's (dashed). The transistors' sleep current is taken at the calibrated code only (dots).
-
-![Hold butterfly at the calibrated rail](datasheet_butterfly.png)
-
-![Read of two words at ss 0 C](datasheet_read.png)
+rf_cal's sequencer domain (rf_cal_seq with its clock gate) is routed through the kit's stock OpenROAD flow (`signoff sim signoff/rf16x16.toml flow`) with a 10 ns clock, 4 ns of input and output delay and 5% derate. After routing, the worst setup slack is 3.66 ns and the worst hold slack 0.069 ns over the slow (1.08 V 125 C) and fast (1.32 V -40 C) libraries, with no violation left after detailed routing (development run of the revision that built the domain alone). rf_cal's always-on part is not synthesized. It is the hold in minimum devices (`spice/rf_cal_hold.sp`) and the domain's header (`spice/rf_cal_header.sp`), and `rtl/rf_cal.sv` with `rtl/rf_cal_hold.sv` is its behavioural model, run by the logic bench and by the whole-macro benches through d_cosim. The cal_hold bench replays the model's vectors on the transistor hold at tt with no bit different.
 
 ## Retention current of the whole IP
 
