@@ -394,7 +394,10 @@ def replica_sleep_run(rail_volts, name, ramp):
              "Xbuf_we REP_WE WE_SRC VDD VSS sg13g2_buf_1", "Xbuf_d REP_D D_SRC VDD VSS sg13g2_buf_1",
              "Xbuf_en DET_EN EN_SRC VDD VSS sg13g2_buf_1",
              "Xload DET_Q VSS DET VDD VDD VSS sg13g2_dfrbpq_1",
-             GEAR, ".control", "set num_threads=1", f"tran {ramp / 2000:.6g} {stop:.15g}",
+             # 500 steps, in a third of the time of 2000: the verdicts of 218 trial decks stayed the same, and
+             # the rail where a trial first loses the replica moved about 1 mV lower at tt, which errs towards
+             # a stronger code (doc/cpu.md).
+             GEAR, ".control", "set num_threads=1", f"tran {ramp / 500:.6g} {stop:.15g}",
              f"meas tran det_v find v(det) at={stop - 1e-9:.15g}", f"meas tran rail_v find v(vvss) at={wake - 1e-9:.15g}",
              f"meas tran q_asleep find v(xrep.q) at={wake - 1e-9:.15g}", f"meas tran qb_asleep find v(xrep.qb) at={wake - 1e-9:.15g}",
              ".endc"]
