@@ -116,6 +116,21 @@ The first run of this check, on the composition from one column storing ones, fo
 
 At ss the run at code 57 stopped on its time step at reltol=5e-4 and reached its end at 1e-4; every other run ended at its first attempt. In the run of revision 635711d, sf at code 34 stopped where the replica folds over at both tolerances and paced, and reached its end paced with Gear of the first order, which the script keeps as its fourth attempt. The CPU time of each run of the script (search and both whole-core runs with their trials, one thread) was 390, 474, 393, 419 and 349 s at tt, ss, ff, sf and fs. The check is kept out of CI, because its 34 CPU-min would add to a budget that is already missed (doc/cpu.md).
 
+### The whole core after the read foot
+
+`python3 tools/core_op.py ss|ff|fs` ran again on revision c9f8faf (schematic, the read foot and the periphery's long channels in, calibrated and holding the checkerboard), one run per corner at the lowest priority:
+
+| Corner | Code | Composed rail (V) | Whole-core rail (V) | Difference (mV) | Bits held | Hold SNM (mV) | Replica in the core |
+|---|---|---|---|---|---|---|---|
+| ss | 67 | 0.4905 | 0.4941 | +3.6 | 256 | 253 | lost at 6.26 ms, rail 0.4965 V |
+| ss | 66 | 0.4917 | 0.4955 | +3.7 | 256 | 252 | lost at 6.03 ms, rail 0.4976 V |
+| ff | 25 | 0.7384 | 0.7385 | +0.0 | 256 | 213 | held |
+| ff | 24 | 0.7478 | 0.7349 | -12.9 | 256 | 215 | lost at 0.2 us |
+| fs | 3 | 0.5180 | 0.5180 | 0.0 | 256 | 228 | held |
+| fs | 2 | 0.5297 | 0.5229 | -6.8 | 256 | 226 | lost at 0.018 ms |
+
+The loss rails of the replica's own ramp were 0.4933, 0.7403 and 0.5234 V. At ff and fs the replica holds at the calibrated code and folds one code weaker, as the search found. At ss the rail still rises above the composed one, by 3.6 mV, and the replica folds in the core at the calibrated code, as it did before the read foot; the array keeps every bit there with 253 mV of hold SNM. The schematic search settles on code 67 at ss, where the extracted column gives 41 (CI run of 7dc6cc4), because the drawn column's clamp groups and array leak differently at ss. The runs took 1152, 699 and 697 CPU-s.
+
 ### Calibrated on one pattern, holding another
 
 With the read foot the stored data barely move the rail: one sleeping column at tt on 0.643 V draws 27.60 pA from VDDA storing ones and 27.66 pA storing zeros, and pushes 13.44 and 13.25 pA into the rail (`python3 tools/column_sleep.py tt 0.643 --pattern ones|zeros`, schematic), against 273.4 pA from VDDA storing zeros before it. Zeros push least at tt and sf, so the real IP's worst case is a calibration on zeros with ones then stored. `python3 tools/core_op.py tt|sf --calibrate zeros --hold ones` (schematic, the revision that added the read foot):
