@@ -10,7 +10,7 @@ import numpy as np
 from rfmeas import rail, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ["rf_bitcell", "rf_footslice", "rf_column", "rf_replica", "rf_footdrv", "rf_predec", "rf_rowdec", "rf_ctrl", "rf_dout"]
+BLOCKS = ["rf_bitcell", "rf_footslice", "rf_column", "rf_replica", "rf_footdrv", "rf_predec", "rf_rowdec", "rf_ctrl", "rf_psupply", "rf_dout"]
 CLAMP_GX = list(zip(["G7"] * 16, ["G6"] * 8 + ["G5"] * 4 + ["G4"] * 2 + ["VSS"] * 2,
                     ["G3"] * 8 + ["G2"] * 4 + ["G1"] * 2 + ["G0"] + ["VSS"]))  # pins GA, GB, GC of each slice
 PERIOD = 10e-9

@@ -93,12 +93,14 @@ def asleep(code, level):
 
     Without them the operating point may wake the macro: the sleep latch is transparent while CLK is low, and
     in a start from uic FON rose for a moment and the active path pulled the rail 352 mV towards VSS (wake
-    bench, tt), which leakage recharges only over tens of microseconds.
+    bench, tt), which leakage recharges only over tens of microseconds. The switched periphery starts off:
+    without VDDP held at VSS the transient op of the sleeping core stopped on its time step (retention, tt).
     """
     nodes = {"sleep": level, "xcore.xctrl.xlatch_sleep.store": level, "xcore.xctrl.xlatch_sleep.store_n": 0,
              "xcore.xctrl.sleep_l": level, "xcore.slp_n": 0, "xcore.slp": level,
              "xcore.xctrl.clkb": level, "xcore.xctrl.clki": 0,
-             "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0}
+             "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0,
+             "xcore.vddp": 0, "xcore.xpsup.hdr_off": level, "xcore.pgood": 0, "xcore.wl_hold": level, "xcore.xctrl.awake": 0}
     for bit in range(trim.BITS):
         selected = code >> bit & 1
         nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}

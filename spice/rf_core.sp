@@ -1,14 +1,17 @@
-* rf16x16 core: control, two row decoders, 16 columns, outputs, footer driver and replica
+* rf16x16 core: control, periphery supply, two row decoders, 16 columns, outputs, footer driver and replica
 * Written by tools/write_core.py, which types the regular instance lines.
 .subckt rf_core Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DET CLK WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE RA0 RA1 RA2 RA3 SLEEP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 REP_WE REP_D DET_EN VVSS VDDA VDD VSS
 * VVSS is a pin so that a test can watch or force the sleep rail; the macro leaves it open.
 
 * CONTROL
-XCTRL WA_L0 WA_L1 WA_L2 WA_L3 RA_L0 RA_L1 RA_L2 RA_L3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WWL_EN RWL_EN WDEN PRE_N DOEN SLP SLP_N CLK WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R VDD VSS rf_ctrl
+XCTRL WA_L0 WA_L1 WA_L2 WA_L3 RA_L0 RA_L1 RA_L2 RA_L3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 WWL_EN RWL_EN WDEN PRE_N DOEN SLP SLP_N CLK WE WA0 WA1 WA2 WA3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R PGOOD WL_HOLD VDDP VDD VSS rf_ctrl
+
+* PERIPHERY SUPPLY
+XPSUP VDDP PGOOD SLP_N VDD VSS rf_psupply
 
 * ROW DECODERS
-XWDEC WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 DWL_W WA_L0 WA_L1 WA_L2 WA_L3 WWL_EN VDD VSS rf_rowdec
-XRDEC RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DWL_R RA_L0 RA_L1 RA_L2 RA_L3 RWL_EN VDD VSS rf_rowdec
+XWDEC WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 DWL_W WA_L0 WA_L1 WA_L2 WA_L3 WWL_EN WL_HOLD VDDP VSS rf_rowdec
+XRDEC RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DWL_R RA_L0 RA_L1 RA_L2 RA_L3 RWL_EN WL_HOLD VDDP VSS rf_rowdec
 
 * COLUMNS
 XCOL0 SO0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 DL0 WDEN PRE_N SLP FON G7 G6 G3 VVSS VDDA VDD VSS rf_column

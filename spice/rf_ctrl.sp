@@ -20,7 +20,7 @@ XP4 Q STORE_N VDD VDD sg13_lv_pmos w=0.45u l=0.26u  ; long channel, off in sleep
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + WWL_EN RWL_EN WDEN PRE_N DOEN SLP SLP_N CLK WE WA0 WA1 WA2 WA3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R VDD VSS
++ RE RA0 RA1 RA2 RA3 SLEEP DWL_W DWL_R PGOOD WL_HOLD VDDP VDD VSS
 
 * CLOCK
 XN_CLKB CLKB CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; CLKI stage, sleep latch and PRE_N gate, about 8 um of gate and 15 fF, fan-out near 6
@@ -85,23 +85,33 @@ XP_SLPN SLP_N SLEEP_L VDD VDD sg13_lv_pmos w=1.2u l=0.26u  ; its rise starts pre
 XN_SLP SLP SLP_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; off in sleep, releases 16 RBL clamps and 50 fF well inside t_ws
 XP_SLP SLP SLP_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; sleep entry is not timed, no wider than the NMOS for leakage
 
+* PERIPHERY GOOD
+* The decoders and the delay chain run from VDDP, which rf_psupply switches off with SLP. The word-line
+* enables wait for AWAKE = SLP_N & PGOOD, and WL_HOLD, its complement, holds every word line low meanwhile.
+XP_WLHA WL_HOLD SLP_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not timed
+XP_WLHB WL_HOLD PGOOD VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not timed
+XN_WLHA WL_HOLD PGOOD WLH_1 VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, releases 34 clamp gates and wire, about 40 fF
+XN_WLHB WLH_1 SLP_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, sized with its top device
+XN_AWAKE AWAKE WL_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum pair for four gates, on in sleep
+XP_AWAKE AWAKE WL_HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; rises nanoseconds ahead of the first access
+
 * WORD-LINE ENABLES
-* WWL_EN = CLKI & WE_L & !SLP, RWL_EN = CLKI & RE_L & !SLP
+* WWL_EN = CLKI & WE_L & AWAKE, RWL_EN = CLKI & RE_L & AWAKE
 XN_WENA WWL_EN_N CLKI WENA_1 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, CLKI last and nearest the output
 XN_WENB WENA_1 WE_L WENA_2 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
-XN_WENC WENA_2 SLP_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
+XN_WENC WENA_2 AWAKE VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
 XP_WENA WWL_EN_N CLKI VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
 XP_WENB WWL_EN_N WE_L VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
-XP_WENC WWL_EN_N SLP_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XP_WENC WWL_EN_N AWAKE VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
 XN_WEN WWL_EN WWL_EN_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u  ; row decoder EN, five gates and wire, about 20 fF
 XP_WEN WWL_EN WWL_EN_N VDD VDD sg13_lv_pmos w=1.6u l=0.26u  ; the rise starts the write, long channel against its off current between accesses
 
 XN_RENA RWL_EN_N CLKI RENA_1 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, CLKI last and nearest the output
 XN_RENB RENA_1 RE_L RENA_2 VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
-XN_RENC RENA_2 SLP_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
+XN_RENC RENA_2 AWAKE VSS VSS sg13_lv_nmos w=1.2u l=0.13u  ; three-high stack, sized with its top device
 XP_RENA RWL_EN_N CLKI VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
 XP_RENB RWL_EN_N RE_L VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
-XP_RENC RWL_EN_N SLP_N VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
+XP_RENC RWL_EN_N AWAKE VDD VDD sg13_lv_pmos w=0.45u l=0.13u  ; falling enable is not on the access path
 XN_REN RWL_EN RWL_EN_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u  ; row decoder EN, five gates and wire, about 20 fF
 XP_REN RWL_EN RWL_EN_N VDD VDD sg13_lv_pmos w=1.6u l=0.26u  ; the rise starts the read, long channel at a cost the read's slack covers
 
@@ -131,21 +141,22 @@ XN_PREB PRE_1 HOLD_N VSS VSS sg13_lv_nmos w=2.0u l=0.13u  ; off in sleep, so the
 * delay follows RBL discharge over the corners. At ss DOEN opens 0.69 ns after DWL_R, 0.38 ns after the
 * sense output of the schematic column and about 0.2 ns after that of the drawn one (0.47 ns from RWL).
 * The gate loads tunnel about 0.35 nA each at tt with their gate at VDD, so SLP pulls DLY_1 low in sleep
-* and both loads then sit at VSS. DOEN stays low, since CLKI is low whenever SLP moves.
+* and both loads then sit at VSS. DOEN stays low, since CLKI is low whenever SLP moves. The chain runs
+* from VDDP, so DOEN_DELAY is near VSS in sleep; it only opens DOEN together with CLKI.
 XN_DLY1A DLY_1 DWL_R DLY_1S VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
 XN_DLY1B DLY_1S DWL_R VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
-XP_DLY1 DLY_1 DWL_R DLY_1P VDD sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
-XP_DLY1S DLY_1P SLP VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; no reset in sleep
+XP_DLY1 DLY_1 DWL_R DLY_1P VDDP sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
+XP_DLY1S DLY_1P SLP VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u  ; no reset in sleep
 XN_DLY1S DLY_1 SLP VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, about 0.2 fF on a 7 fF stage
 XC_DLY1 VSS DLY_1 VSS VSS sg13_lv_nmos w=0.8u l=0.8u  ; gate load standing in for RBL, sets the stage delay
 XN_DLY2 DLY_2 DLY_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives one stage
-XP_DLY2 DLY_2 DLY_1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
+XP_DLY2 DLY_2 DLY_1 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
 XN_DLY3A DLY_3 DLY_2 DLY_3S VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
 XN_DLY3B DLY_3S DLY_2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; read stack copy, the cell's 0.6 um pair
-XP_DLY3 DLY_3 DLY_2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
+XP_DLY3 DLY_3 DLY_2 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u  ; resets during the low phase, untimed
 XC_DLY3 VSS DLY_3 VSS VSS sg13_lv_nmos w=0.8u l=0.8u  ; gate load standing in for RBL, sets the stage delay
 XN_DLY4 DOEN_DELAY DLY_3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives one gate pair
-XP_DLY4 DOEN_DELAY DLY_3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
+XP_DLY4 DOEN_DELAY DLY_3 VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
 
 * OUTPUT ENABLE
 * DOEN = CLKI & DOEN_DELAY. DWL_R only rises in read cycles, so DOEN stays low in write-only and idle cycles.

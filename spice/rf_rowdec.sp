@@ -1,5 +1,5 @@
 .subckt rf_rowdec WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 DWL
-+ A0 A1 A2 A3 EN VDD VSS
++ A0 A1 A2 A3 EN HOLD VDD VSS
 
 * PREDECODE
 * Only the low pair is gated by EN. Its lines alone hold every NOR output low, so the
@@ -253,5 +253,26 @@ XG12 VSS DWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XG13 VSS DWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XG14 VSS DWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XG15 VSS DWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* WORD-LINE HOLD
+* VDD is the switched periphery supply. While it is off, HOLD comes from the always-on control and
+* keeps every word line and the dummy low; the minimum width keeps the gate tunnelling of 17 on devices small.
+XK0 WL0 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, holds against the off driver only
+XK1 WL1 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK2 WL2 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK3 WL3 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK4 WL4 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK5 WL5 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK6 WL6 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK7 WL7 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK8 WL8 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK9 WL9 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK10 WL10 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK11 WL11 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK12 WL12 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK13 WL13 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK14 WL14 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XK15 WL15 HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XKD DWL HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; at the far end, where rf_ctrl reads DWL
 
 .ends

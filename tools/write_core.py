@@ -20,18 +20,21 @@ def core():
     ports = " ".join([bus("Q", BITS), "DET CLK WE", bus("WA", 4), bus("D", BITS), "RE", bus("RA", 4),
                       "SLEEP", bus("CODE", CODE_BITS), "REP_WE REP_D DET_EN VVSS VDDA VDD VSS"])
     lines = [
-        "* rf16x16 core: control, two row decoders, 16 columns, outputs, footer driver and replica",
+        "* rf16x16 core: control, periphery supply, two row decoders, 16 columns, outputs, footer driver and replica",
         "* Written by tools/write_core.py, which types the regular instance lines.",
         f".subckt rf_core {ports}",
         "* VVSS is a pin so that a test can watch or force the sleep rail; the macro leaves it open.",
         "",
         "* CONTROL",
         f"XCTRL {bus('WA_L', 4)} {bus('RA_L', 4)} {bus('DL', BITS)} WWL_EN RWL_EN WDEN PRE_N DOEN SLP SLP_N "
-        f"CLK WE {bus('WA', 4)} {bus('D', BITS)} RE {bus('RA', 4)} SLEEP DWL_W DWL_R VDD VSS rf_ctrl",
+        f"CLK WE {bus('WA', 4)} {bus('D', BITS)} RE {bus('RA', 4)} SLEEP DWL_W DWL_R PGOOD WL_HOLD VDDP VDD VSS rf_ctrl",
+        "",
+        "* PERIPHERY SUPPLY",
+        "XPSUP VDDP PGOOD SLP_N VDD VSS rf_psupply",
         "",
         "* ROW DECODERS",
-        f"XWDEC {bus('WWL', WORDS)} DWL_W {bus('WA_L', 4)} WWL_EN VDD VSS rf_rowdec",
-        f"XRDEC {bus('RWL', WORDS)} DWL_R {bus('RA_L', 4)} RWL_EN VDD VSS rf_rowdec",
+        f"XWDEC {bus('WWL', WORDS)} DWL_W {bus('WA_L', 4)} WWL_EN WL_HOLD VDDP VSS rf_rowdec",
+        f"XRDEC {bus('RWL', WORDS)} DWL_R {bus('RA_L', 4)} RWL_EN WL_HOLD VDDP VSS rf_rowdec",
         "",
         "* COLUMNS",
     ]
