@@ -16,6 +16,27 @@ XN4 Q STORE_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; four predecoder gates or a
 XP4 Q STORE_N VDD VDD sg13_lv_pmos w=0.45u l=0.26u  ; long channel, off in sleep with every input low; edges settle long before CLK rises
 .ends rf_ctrl_latch
 
+* INPUT LATCH ON THE SWITCHED SUPPLY
+* The rf_ctrl_latch devices, with Q and its keeper on VDDP. An input pin may sit high while VDDP is off, so
+* the three PMOS whose drains it can reach sit in a VDD well: in a VDDP well their drain junctions would
+* forward-bias and feed the switched domain from the pin. CLKB must be high in sleep, so that XP3 is off and
+* the pin has no path into VDDP through the keeper.
+.subckt rf_ctrl_platch Q D CLKI CLKB VDDP VDD VSS
+XN0 D CLKB STORE VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, STORE settles well inside the low phase
+XP0 D CLKI STORE VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum, VDD well
+
+XN1 STORE_N STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives the keeper and the output stage
+XP1 STORE_N STORE VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u  ; minimum, drives the keeper and the output stage
+
+XP2 HOLD_P STORE_N VDDP VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum keeper, VDD well
+XP3 STORE CLKB HOLD_P VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper off while the input gate is open, VDD well
+XN3 STORE CLKI HOLD_N VSS sg13_lv_nmos w=0.15u l=0.13u  ; keeper off while the input gate is open
+XN2 HOLD_N STORE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum keeper, two-high stack for low leakage
+
+XN4 Q STORE_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; four predecoder gates plus wire, about 15 fF
+XP4 Q STORE_N VDDP VDDP sg13_lv_pmos w=0.45u l=0.26u  ; long channel as in rf_ctrl_latch
+.ends rf_ctrl_platch
+
 .subckt rf_ctrl WA_L0 WA_L1 WA_L2 WA_L3 RA_L0 RA_L1 RA_L2 RA_L3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + WWL_EN RWL_EN WDEN PRE_N DOEN SLP SLP_N CLK WE WA0 WA1 WA2 WA3
@@ -35,6 +56,7 @@ C_CLKI CLKI VSS 15f  ; wire estimate, along the latch row
 * and addresses therefore never reach a word line that is still falling from the last cycle, which had
 * written the next cycle's data into the row just written.
 * clkw = or(CLKI, WDEN), clkr = or(CLKI, DWL_R)
+* Both latch clocks stay on VDD, so that every latch on VDDP is closed on its keeper side in sleep.
 XN_CLKWA CLKW_B CLKI VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; nor pull-down pair
 XN_CLKWB CLKW_B WDEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XP_CLKWA CLKW_M CLKI VDD VDD sg13_lv_pmos w=2.4u l=0.13u  ; two-high stack, drives 21 latch input gates, about 15 fF
@@ -51,17 +73,18 @@ C_CLKW CLKW VSS 10f  ; wire estimate, along the write latches
 C_CLKWB CLKW_B VSS 10f  ; wire estimate, along the write latches
 
 * INPUT LATCHES
-XLATCH_WE WE_L WE CLKW CLKW_B VDD VSS rf_ctrl_latch
-XLATCH_RE RE_L RE CLKR CLKR_B VDD VSS rf_ctrl_latch
+* The enables' and addresses' latches run from VDDP, and the data and sleep latches from VDD.
+XLATCH_WE WE_L WE CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_RE RE_L RE CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
 XLATCH_SLEEP SLEEP_L SLEEP CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_WA0 WA_L0 WA0 CLKW CLKW_B VDD VSS rf_ctrl_latch
-XLATCH_WA1 WA_L1 WA1 CLKW CLKW_B VDD VSS rf_ctrl_latch
-XLATCH_WA2 WA_L2 WA2 CLKW CLKW_B VDD VSS rf_ctrl_latch
-XLATCH_WA3 WA_L3 WA3 CLKW CLKW_B VDD VSS rf_ctrl_latch
-XLATCH_RA0 RA_L0 RA0 CLKR CLKR_B VDD VSS rf_ctrl_latch
-XLATCH_RA1 RA_L1 RA1 CLKR CLKR_B VDD VSS rf_ctrl_latch
-XLATCH_RA2 RA_L2 RA2 CLKR CLKR_B VDD VSS rf_ctrl_latch
-XLATCH_RA3 RA_L3 RA3 CLKR CLKR_B VDD VSS rf_ctrl_latch
+XLATCH_WA0 WA_L0 WA0 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_WA1 WA_L1 WA1 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_WA2 WA_L2 WA2 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_WA3 WA_L3 WA3 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_RA0 RA_L0 RA0 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_RA1 RA_L1 RA1 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_RA2 RA_L2 RA2 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_RA3 RA_L3 RA3 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
 XLATCH_D0 DL0 D0 CLKW CLKW_B VDD VSS rf_ctrl_latch
 XLATCH_D1 DL1 D1 CLKW CLKW_B VDD VSS rf_ctrl_latch
 XLATCH_D2 DL2 D2 CLKW CLKW_B VDD VSS rf_ctrl_latch
@@ -93,7 +116,7 @@ XP_WLHB WL_HOLD PGOOD VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not 
 XN_WLHA WL_HOLD PGOOD WLH_1 VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, releases 34 clamp gates and wire, about 40 fF
 XN_WLHB WLH_1 SLP_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, sized with its top device
 XN_AWAKE AWAKE WL_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum pair for four gates, on in sleep
-XP_AWAKE AWAKE WL_HOLD VDD VDD sg13_lv_pmos w=0.6u l=0.13u  ; rises nanoseconds ahead of the first access
+XP_AWAKE AWAKE WL_HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.26u  ; rises nanoseconds ahead of the first access, off in sleep, long channel
 
 * WORD-LINE ENABLES
 * WWL_EN = CLKI & WE_L & AWAKE, RWL_EN = CLKI & RE_L & AWAKE
@@ -120,7 +143,7 @@ XP_REN RWL_EN RWL_EN_N VDD VDD sg13_lv_pmos w=1.6u l=0.26u  ; the rise starts th
 XN_DWLWN DWL_W_N DWL_W VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, one NAND2 input pair
 XP_DWLWN DWL_W_N DWL_W VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
 XP_WDENA WDEN WWL_EN_N VDD VDD sg13_lv_pmos w=3.0u l=0.26u  ; 32 write-driver gates and 50 fF up before the long-channel word-line driver
-XP_WDENB WDEN DWL_W_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds WDEN high until DWL_W falls
+XP_WDENB WDEN DWL_W_N VDD VDD sg13_lv_pmos w=0.30u l=0.26u  ; only holds WDEN high until DWL_W falls, long channel as it is off in sleep
 XN_WDENA WDEN WWL_EN_N WDEN_1 VSS sg13_lv_nmos w=0.6u l=0.13u  ; two-high stack, on in sleep; the release only has to follow DWL_W
 XN_WDENB WDEN_1 DWL_W_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; two-high stack, sized with its top device
 

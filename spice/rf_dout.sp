@@ -5,8 +5,11 @@ XN0 DOEN_N DOEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, two gates in th
 XP0 DOEN_N DOEN VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; twice the NMOS for a balanced edge
 
 * INPUT GATE
-XN1 SO DOEN STORE VSS sg13_lv_nmos w=0.45u l=0.13u  ; passes a low SO onto STORE, 16 of them load DOEN
-XP1 SO DOEN_N STORE VDD sg13_lv_pmos w=0.45u l=0.13u  ; passes a high SO, which the NMOS half only starts
+XN1 SO DOEN STORE VSS sg13_lv_nmos w=0.30u l=0.13u  ; passes a low SO onto STORE, 16 of them load DOEN
+XP1 SO DOEN_N STORE VDD sg13_lv_pmos w=0.30u l=0.26u  ; passes a high SO, which the NMOS half only starts
+* In sleep SO is clamped low, so a STORE at VDD leaks through the closed gate into SO and its keeper makes
+* up the loss. The 0.3 um pair with a long-channel PMOS cuts that from 5.5 to 3.3 nA a slice at ff 85 C
+* for 87 ps more from DOEN to a falling Q at ss.
 
 * STORAGE LOOP
 XN2 STORE_N STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives only the keeper
