@@ -88,14 +88,25 @@ def write_then_read(words, code):
     return pins, reads, stop
 
 
-def asleep(code, level):
-    """Initial conditions of the sleep path for a run that starts asleep, the clock low.
+# The input latches on VDDP and the core nets they drive
+SWITCHED_LATCHES = {"WE": "xcore.xctrl.we_l", "RE": "xcore.xctrl.re_l"}
+SWITCHED_LATCHES |= {f"{port}{bit}": f"xcore.{port.lower()}_l{bit}" for port in ("WA", "RA") for bit in range(4)}
+
+
+def asleep(code, level, high=()):
+    """Initial conditions of the sleep path for a run that starts asleep, the clock low, with the input pins in
+    high at VDD and the others at VSS.
 
     Without them the operating point may wake the macro: the sleep latch is transparent while CLK is low, and
     in a start from uic FON rose for a moment and the active path pulled the rail 352 mV towards VSS (wake
     bench, tt), which leakage recharges only over tens of microseconds. The switched periphery starts off:
-    without VDDP held at VSS the transient op of the sleeping core stopped on its time step (retention, tt).
+    without VDDP and the nodes of its input latches set, the transient op of the sleeping core stopped on its
+    time step (retention at tt, wake at ss). A latch whose pin is high holds its input node at VDD through its
+    gate, which sits in a VDD well.
     """
+    unknown = set(high) - set(INPUTS)
+    if unknown:
+        raise ValueError(f"no input pin {', '.join(sorted(unknown))}")
     nodes = {"sleep": level, "xcore.xctrl.xlatch_sleep.store": level, "xcore.xctrl.xlatch_sleep.store_n": 0,
              "xcore.xctrl.sleep_l": level, "xcore.slp_n": 0, "xcore.slp": level,
              "xcore.xctrl.clkb": level, "xcore.xctrl.clki": 0,
@@ -104,6 +115,10 @@ def asleep(code, level):
     for bit in range(trim.BITS):
         selected = code >> bit & 1
         nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}
+    for pin, output in SWITCHED_LATCHES.items():
+        latch = f"xcore.xctrl.xlatch_{pin.lower()}"
+        nodes |= {f"{latch}.store": level * (pin in high), f"{latch}.store_n": 0, f"{latch}.hold_p": 0,
+                  f"{latch}.hold_n": 0, output: 0}
     lines = [f"v({node})={volts:.4g}" for node, volts in nodes.items()]
     return [".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8)]
 
@@ -339,7 +354,7 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9):
     where = bench.folder() / "wake"
     vvp, start = cosim.compile_rtl(where, code)
     start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
-    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level)
+    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level, {"RE"})
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
     extra += cosim.deck_lines(vvp, start, level)
     saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)"]

@@ -84,3 +84,20 @@ def test_transient_keeps_trtol_with_the_bridges_in():
     control = lines[lines.index(".control"):]
     assert "set xtrtol=7" in control
     assert control.index("set xtrtol=7") < next(index for index, line in enumerate(control) if line.startswith("tran "))
+
+
+def test_core_starts_asleep_with_the_periphery_supply_off():
+    text = " ".join(macro.asleep(0x25, 1.2))
+    assert "v(xcore.vddp)=0 " in text and "v(xcore.pgood)=0 " in text and "v(xcore.xctrl.awake)=0" in text
+    assert "v(xcore.wl_hold)=1.2 " in text and "v(xcore.xpsup.hdr_off)=1.2 " in text
+
+
+def test_switched_latch_of_a_high_pin_starts_with_its_input_node_high():
+    text = " ".join(macro.asleep(0, 1.08, {"RE"}))
+    assert "v(xcore.xctrl.xlatch_re.store)=1.08 " in text and "v(xcore.xctrl.xlatch_we.store)=0 " in text
+    assert "v(xcore.xctrl.re_l)=0 " in text and "v(xcore.ra_l3)=0" in text
+
+
+def test_unknown_high_pin_fails():
+    with pytest.raises(ValueError, match="RX"):
+        macro.asleep(0, 1.2, {"RX"})

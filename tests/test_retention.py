@@ -130,3 +130,10 @@ def test_project_core_splits_every_block():
     blocks = {(block, supply) for _, _, block, supply in meters}
     assert ("rf_ctrl", "VDD") in blocks and ("rf_column", "VDDA") in blocks and ("rf_replica", "VDDA") in blocks
     assert sum(1 for _, instance, _, _ in meters if re.fullmatch(r"XCOL\d+", instance)) == 32
+
+
+def test_switched_decoders_are_read_through_the_header():
+    _, meters = retention.split_supplies(retention.core_text())
+    blocks = {(block, supply) for _, _, block, supply in meters}
+    assert ("rf_psupply", "VDD") in blocks
+    assert not any(block == "rf_rowdec" for block, _ in blocks)

@@ -191,3 +191,7 @@ Both stand in `signoff/pending` as missed faults. Not fixed yet.
 ## The model missed the cells' leakage once the read device stopped tunnelling
 
 With the read foot lifted, the model's sleep current came out 17% low at tt and 41% low at ss, where the row allows 15% (model bench at five corners, development runs). The read device's gate tunnelling had carried most of the cells' current from VDDA, and the model had taken it from a gate law fitted with the channel at VSS. A first fix took the foot's level as VDD less a threshold, which overstated the tunnelling at ss by a factor of four (297% high there). Fix: a block run of one sleeping column measures the foot's level, the read device's gate current is swept with its channel on that level, and the off devices' tunnelling through their drain overlap (the off pull-down and pull-up into the low node, the high side's access device into its word line) is swept and added. The model then agreed within 10% at every corner (4.0, 9.9, 9.9, 8.9 and 0.4% at tt, ss, ff, sf and fs in the CI run of 7dc6cc4).
+
+## The sleeping core's operating point with the periphery switched off
+
+With the decoders on VDDP, the transient op of the retention bench's asleep deck stopped on its time step at the first time point (a singular matrix at a PSP internal node in the delay chain, then trouble at CLKW_B, tt). With the enable and address latches on VDDP as well, the wake deck at ss failed the same way at DWL_R. While the header is off, VDDP and every node behind it hang on leakage alone, so the solver had nothing to anchor them. Fix: `macro.asleep` sets VDDP, the header's gate, PGOOD, WL_HOLD, AWAKE and the nodes of the latches on VDDP to their sleep levels by initial condition, with the input node of a latch whose pin is high (RE in the wake bench) at VDD. Both decks then passed their transient op as before.
