@@ -89,8 +89,7 @@ def write_then_read(words, code):
 
 
 # The input latches on VDDP and the core nets they drive
-SWITCHED_LATCHES = {"WE": "xcore.xctrl.we_l", "RE": "xcore.xctrl.re_l"}
-SWITCHED_LATCHES |= {f"{port}{bit}": f"xcore.{port.lower()}_l{bit}" for port in ("WA", "RA") for bit in range(4)}
+SWITCHED_LATCHES = {"RE": "xcore.xctrl.re_l"} | {f"RA{bit}": f"xcore.ra_l{bit}" for bit in range(4)}
 
 
 def asleep(code, level, high=()):

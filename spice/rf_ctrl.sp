@@ -73,14 +73,16 @@ C_CLKW CLKW VSS 10f  ; wire estimate, along the write latches
 C_CLKWB CLKW_B VSS 10f  ; wire estimate, along the write latches
 
 * INPUT LATCHES
-* The enables' and addresses' latches run from VDDP, and the data and sleep latches from VDD.
-XLATCH_WE WE_L WE CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+* The read port's latches run from VDDP, and the write port's, the data and the sleep latch from VDD. With
+* the write port's latches on VDDP as well, the retention bench's awake deck at tt crawled past 14 CPU-min
+* against 80 s with either half alone; the cause is not traced.
+XLATCH_WE WE_L WE CLKW CLKW_B VDD VSS rf_ctrl_latch
 XLATCH_RE RE_L RE CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
 XLATCH_SLEEP SLEEP_L SLEEP CLKI CLKB VDD VSS rf_ctrl_latch
-XLATCH_WA0 WA_L0 WA0 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
-XLATCH_WA1 WA_L1 WA1 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
-XLATCH_WA2 WA_L2 WA2 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
-XLATCH_WA3 WA_L3 WA3 CLKW CLKW_B VDDP VDD VSS rf_ctrl_platch
+XLATCH_WA0 WA_L0 WA0 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_WA1 WA_L1 WA1 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_WA2 WA_L2 WA2 CLKW CLKW_B VDD VSS rf_ctrl_latch
+XLATCH_WA3 WA_L3 WA3 CLKW CLKW_B VDD VSS rf_ctrl_latch
 XLATCH_RA0 RA_L0 RA0 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
 XLATCH_RA1 RA_L1 RA1 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
 XLATCH_RA2 RA_L2 RA2 CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch

@@ -13,7 +13,7 @@ XP1 SO DOEN_N STORE VDD sg13_lv_pmos w=0.30u l=0.26u  ; passes a high SO, which 
 
 * STORAGE LOOP
 XN2 STORE_N STORE VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum, drives only the keeper
-XP2 STORE_N STORE VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum, drives only the keeper
+XP2 STORE_N STORE VDD VDD sg13_lv_pmos w=0.15u l=0.26u  ; drives only the keeper, long channel as it is off for every STORE at VDD
 XP3 HOLD_P STORE_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum keeper, two-high stack for low leakage
 XP4 STORE DOEN HOLD_P VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper off while the gate is open
 XN4 STORE DOEN_N HOLD_N VSS sg13_lv_nmos w=0.15u l=0.13u  ; keeper off while the gate is open

@@ -29,6 +29,47 @@ rf_cal adds 17.5 nA at tt by the typical Liberty (9.0 nA of it the kept state in
 
 The transistor-level hold (`spice/rf_cal_hold.sp`, minimum devices) reproduces the RTL hold bit for bit and leaks 0.69 nA at tt (0.48 ss, 110 ff, 0.80 sf, 17 fs), so with the header rf_cal's part would be 0.88 nA at tt. It is not yet instanced in rf_core.
 
+## Switched periphery supply
+
+The two row decoders with their predecoders, the read port's input latches (RE and RA) and rf_ctrl's DOEN delay chain run from VDDP, a rail that rf_psupply switches from VDD with SLP. Everything that the array's hold margin or the outputs rely on stays on VDD: the sleep latch and SLP, the write port's and the data latches (DL feeds the columns' write drivers), WDEN, PRE_N, DOEN and its gate, the clock buffers and latch clocks, rf_dout, rf_footdrv and the columns.
+
+| Part | Supply | While VDDP is off |
+|---|---|---|
+| rf_rowdec and rf_predec, both ports | VDDP | every WWL, RWL and DWL held low by a minimum NMOS on WL_HOLD |
+| RE and RA latches (rf_ctrl_platch) | VDDP, pass gate and keeper PMOS in a VDD well | outputs near VSS, into gates on VDDP alone |
+| DOEN delay chain | VDDP | DOEN_DELAY near VSS, DOEN held low by CLKI |
+| rf_psupply (header, its gate driver, periphery-good detector) | VDD | header off |
+| WL_HOLD and AWAKE gates in rf_ctrl | VDD | WL_HOLD high, AWAKE low |
+
+The header is one PMOS finger of 24 um at L 0.26 um. In the kit's model a finger of 12 um or less leaks several times more per micrometre, so a smaller header leaks more and saves nothing in restore time (`benches/unit/periph_supply.sp`, schematic, decoders alone):
+
+| Header | Domain asleep, tt / ff (nA) | Restore to 95% at ss (ns) |
+|---|---|---|
+| 4 um, L 0.13 um | 0.229 / 19.6 | 1.18 |
+| 12 um, L 0.13 um | 0.472 / 46.6 | 0.62 |
+| 12 um, L 0.26 um | 0.172 / 11.0 | 0.98 |
+| 24 um, L 0.26 um (built) | 0.130 / 7.09 | 1.05 |
+| 24 um, L 0.5 um | 0.127 / 6.62 | 1.61 |
+| 48 um, L 0.26 um | 0.142 / 6.13 | 1.52 |
+
+The domain's figure includes the 34 hold clamps' gate tunnelling and the detector. At tt the two decoders alone drew 2.72 nA on VDD.
+
+### Wake and sleep entry
+
+SLEEP falls just after CLK edge n. The sleep latch opens as CLK falls, SLP_N rises and the header turns on. The detector reads VDDP itself on VDD, a 1 um PMOS against three minimum NMOS in series, so PGOOD rises once VDDP passes about 0.6 VDD (0.56 VDD at ss, 0.63 at ff). WL_HOLD = nand(SLP_N, PGOOD) then falls and releases the clamps, and AWAKE, its complement, opens the gates of WWL_EN and RWL_EN. Edge n+1, the first access, comes half a cycle after the header turned on. A word line can therefore open only on a VDDP that the detector has seen above 0.6 VDD, and the unit deck at ss restores VDDP to 95% 1.05 ns after SLP_N, PGOOD after 0.70 ns and WL_HOLD after 0.96 ns, against the 5 ns of the half cycle. While the rail comes up, the clamps hold the word lines within 15 mV of VSS and DWL within 34 mV.
+
+We read the real rail rather than a replica of it. The detector sees the rail and its load as they are, and the gate that it drives only ever delays an enable, so a late PGOOD shows as a wrong first word in the wake bench.
+
+At sleep entry SLP rises at the falling edge of cycle n, after that cycle's access. WL_HOLD rises and AWAKE falls with SLP_N, and the header turns off. VDDP then decays through the domain's own leakage and settles within a few millivolts of VSS.
+
+An input pin may stay high in sleep. The latches on VDDP therefore keep their pass-gate PMOS and both keeper PMOS in a VDD well, because in a VDDP well a high pin would forward-bias their drain junctions and feed VDDP. The latch clocks stay on VDD, so the keeper side of every latch on VDDP is closed in sleep and a high pin has no path into VDDP through it.
+
+### Break-even sleep interval
+
+A sleep now pays the restore of VDDP on top of the wake it paid before. The break-even interval below is the extra wake charge over the current that the switched supply saves, both from the whole core (wake and retention benches, extracted column). Only tt and ff have a retention run; at the other corners the decoders' share comes from the unit deck.
+
+BREAK_EVEN_TABLE
+
 ## Average over a sleep
 
 At each sleep the rail starts at VSS, so the array draws its ungated current at first and its sleeping current only after the rail has settled (5.3 ms at tt, 69 ms at ss). One wake draws 1.03 pC beyond a sleeping cycle at tt (wake bench), most of it the sixteen read bitlines and FON. The model's average for the array, from the model bench at each corner (development runs), in nA:
