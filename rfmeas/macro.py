@@ -88,8 +88,10 @@ def write_then_read(words, code):
     return pins, reads, stop
 
 
-# The input latches on VDDP and the core nets they drive
-SWITCHED_LATCHES = {"RE": "xcore.xctrl.re_l"} | {f"RA{bit}": f"xcore.ra_l{bit}" for bit in range(4)}
+# The enables' and addresses' input latches and the core nets they drive, and those of them on VDDP
+INPUT_LATCHES = {"WE": "xcore.xctrl.we_l", "RE": "xcore.xctrl.re_l"}
+INPUT_LATCHES |= {f"{port}{bit}": f"xcore.{port.lower()}_l{bit}" for port in ("WA", "RA") for bit in range(4)}
+SWITCHED_LATCHES = ["RE", "RA0", "RA1", "RA2", "RA3"]
 
 
 def asleep(code, level, high=()):
@@ -99,9 +101,9 @@ def asleep(code, level, high=()):
     Without them the operating point may wake the macro: the sleep latch is transparent while CLK is low, and
     in a start from uic FON rose for a moment and the active path pulled the rail 352 mV towards VSS (wake
     bench, tt), which leakage recharges only over tens of microseconds. The switched periphery starts off:
-    without VDDP and the nodes of its input latches set, the transient op of the sleeping core stopped on its
-    time step (retention at tt, wake at ss). A latch whose pin is high holds its input node at VDD through its
-    gate, which sits in a VDD well.
+    without VDDP and the nodes of the input latches set, the transient op of the sleeping core stopped on its
+    time step (retention at tt, wake at ss). A latch on VDDP whose pin is high holds its input node at VDD
+    through its gate, which sits in a VDD well.
     """
     unknown = set(high) - set(INPUTS)
     if unknown:
@@ -114,10 +116,12 @@ def asleep(code, level, high=()):
     for bit in range(trim.BITS):
         selected = code >> bit & 1
         nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}
-    for pin, output in SWITCHED_LATCHES.items():
-        latch = f"xcore.xctrl.xlatch_{pin.lower()}"
-        nodes |= {f"{latch}.store": level * (pin in high), f"{latch}.store_n": 0, f"{latch}.hold_p": 0,
-                  f"{latch}.hold_n": 0, output: 0}
+    for pin, output in INPUT_LATCHES.items():
+        latch, state = f"xcore.xctrl.xlatch_{pin.lower()}", pin in high
+        if pin in SWITCHED_LATCHES:
+            nodes |= {f"{latch}.store": level * state, f"{latch}.store_n": 0, f"{latch}.hold_p": 0, f"{latch}.hold_n": 0, output: 0}
+        else:
+            nodes |= {f"{latch}.store": level * state, f"{latch}.store_n": level * (not state), output: level * state}
     lines = [f"v({node})={volts:.4g}" for node, volts in nodes.items()]
     return [".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8)]
 

@@ -95,7 +95,13 @@ def test_core_starts_asleep_with_the_periphery_supply_off():
 def test_switched_latch_of_a_high_pin_starts_with_its_input_node_high():
     text = " ".join(macro.asleep(0, 1.08, {"RE"}))
     assert "v(xcore.xctrl.xlatch_re.store)=1.08 " in text and "v(xcore.xctrl.xlatch_ra0.store)=0 " in text
-    assert "xlatch_we" not in text
+    assert "v(xcore.xctrl.xlatch_re.store_n)=0 " in text and "v(xcore.xctrl.xlatch_we.store_n)=1.08 " in text
+
+
+def test_latch_on_vdd_of_a_high_pin_passes_it():
+    text = " ".join(macro.asleep(0, 1.2, {"WA2"}))
+    assert "v(xcore.xctrl.xlatch_wa2.store)=1.2 " in text and "v(xcore.xctrl.xlatch_wa2.store_n)=0 " in text
+    assert "v(xcore.wa_l2)=1.2" in text and "v(xcore.wa_l1)=0" in text
     assert "v(xcore.xctrl.re_l)=0 " in text and "v(xcore.ra_l3)=0" in text
 
 
