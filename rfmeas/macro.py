@@ -112,7 +112,8 @@ def asleep(code, level, high=()):
              "xcore.xctrl.sleep_l": level, "xcore.slp_n": 0, "xcore.slp": level,
              "xcore.xctrl.clkb": level, "xcore.xctrl.clki": 0,
              "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0,
-             "xcore.vddp": 0, "xcore.xpsup.hdr_off": level, "xcore.pgood": 0, "xcore.wl_hold": level, "xcore.xctrl.awake": 0}
+             "xcore.vddp": 0, "xcore.xpsup.hdr_off": level, "xcore.pgood": 0, "xcore.wl_hold": level, "xcore.xctrl.awake": 0,
+             "xcore.xpsup.vddp_low": level, "xcore.xpsup.det_1": 0, "xcore.xpsup.det_2": 0}
     for bit in range(trim.BITS):
         selected = code >> bit & 1
         nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}
