@@ -194,4 +194,8 @@ With the read foot lifted, the model's sleep current came out 17% low at tt and 
 
 ## The sleeping core's operating point with the periphery switched off
 
-With the decoders on VDDP, the transient op of the retention bench's asleep deck stopped on its time step at the first time point (a singular matrix at a PSP internal node in the delay chain, then trouble at CLKW_B, tt). With the enable and address latches on VDDP as well, the wake deck at ss failed the same way at DWL_R. While the header is off, VDDP and every node behind it hang on leakage alone, so the solver had nothing to anchor them. Fix: `macro.asleep` sets VDDP, the header's gate, PGOOD, WL_HOLD, AWAKE and the nodes of the latches on VDDP to their sleep levels by initial condition, with the input node of a latch whose pin is high (RE in the wake bench) at VDD. Both decks then passed their transient op as before.
+With the decoders on VDDP, the transient op of the retention bench's asleep deck stopped on its time step at the first time point (a singular matrix at a PSP internal node in the delay chain, then trouble at CLKW_B, tt). With the read port's latches on VDDP the wake deck at ss failed the same way at DWL_R, and with the periphery-good detector on a three-high NMOS stack the retention and wake decks at tt failed again (trouble at WA0, WDEN and a cell node) while ss and ff passed. While the header is off, VDDP, every node behind it and the detector's stack hang on leakage alone, so the solver had nothing to anchor them. Fix: `macro.asleep` sets VDDP, the header's gate, PGOOD, WL_HOLD, AWAKE, the detector's nodes and every enable and address latch to its sleep level by initial condition, with the input node of a latch whose pin is high (RE in the wake bench) at VDD. The decks then passed their transient op at every corner run.
+
+## The awake core crawled with the write port's latches on VDDP
+
+With all ten enable and address latches on VDDP, the retention bench's awake deck, which had taken 80 s, ran past 14 CPU-min at tt and 6 at ff without finishing, and both were stopped. The same deck with either the write port's five latches or the read port's five alone on VDDP took 76 to 80 s. The cause is not traced. The read port's latches stay on VDDP and the write port's went back to VDD, which costs about 0.08 nA at tt and 6 nA at ff.

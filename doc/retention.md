@@ -1,6 +1,6 @@
 # Retention current of the whole IP
 
-The IP keeps its data asleep with CLK stopped: the array on the calibrated sleep rail, the periphery idle, and rf_cal's sequencer domain switched off by its header, with only rf_cal's always-on hold left. This note gives what each part draws, how the figures are taken, and the IP's average over a sleep interval.
+The IP keeps its data asleep with CLK stopped: the array on the calibrated sleep rail, the periphery idle with its decoders on a switched supply, and rf_cal's sequencer domain switched off by its header, with only rf_cal's always-on hold left. This note gives what each part draws, how the figures are taken, and the IP's average over a sleep interval.
 
 ## How it is measured
 
@@ -12,20 +12,23 @@ The core's short run was checked against a settled whole-core run (`tools/core_o
 
 ## What each block draws
 
-The retention bench at tt and ff 85 C, extracted column, development runs of the revision that added the bench (`signoff sim signoff/rf16x16.toml retention --corner tt|ff`), in nA. The clean-clone CI run of 7dc6cc4 gave the same totals (7.640 and 557.3 nA asleep); its other corners are in the README.
+The retention bench at tt and ff 85 C, extracted column (`signoff sim signoff/rf16x16.toml retention --corner tt|ff`), in nA asleep. The earlier figures are the development runs of the revision that added the bench, whose totals the clean-clone CI run of 7dc6cc4 repeated (7.640 and 557.3 nA). The present ones are development runs of the switched periphery supply on branch periph.
 
-| Block | tt asleep | tt awake | ff asleep | ff awake |
+| Block | tt earlier | tt now | ff earlier | ff now |
 |---|---|---|---|---|
-| Write and read decoders (rf_rowdec) | 2.72 | 2.72 | 140.4 | 140.4 |
-| Columns' periphery (rf_column, VDD) | 1.94 | 4.51 | 139.2 | 405.7 |
-| rf_ctrl | 1.26 | 2.22 | 62.9 | 85.7 |
-| rf_dout | 0.89 | 0.89 | 64.6 | 64.6 |
-| rf_footdrv | 0.21 | 3.68 | 14.6 | 46.1 |
-| Replica (VDD and VDDA) | 0.20 | 0.27 | 21.9 | 30.0 |
-| Array (VDDA) | 0.41 | 5.23 | 113.6 | 349.4 |
-| Whole core | 7.64 | 19.52 | 557.3 | 1121.9 |
+| Write and read decoders (rf_rowdec) | 2.72 | on VDDP | 140.4 | on VDDP |
+| Periphery supply (rf_psupply: header with all of VDDP behind it, detector) | | 0.070 | | 3.51 |
+| Columns' periphery (rf_column, VDD) | 1.94 | 1.94 | 139.2 | 139.2 |
+| rf_ctrl | 1.26 | 1.15 | 62.9 | 51.7 |
+| rf_dout | 0.89 | 0.73 | 64.6 | 43.7 |
+| rf_footdrv | 0.21 | 0.21 | 14.6 | 14.6 |
+| Replica (VDD and VDDA) | 0.20 | 0.20 | 21.9 | 21.9 |
+| Array (VDDA) | 0.41 | 0.41 | 113.6 | 113.6 |
+| Whole core | 7.64 | 4.71 | 557.3 | 388.2 |
 
-rf_cal adds 17.5 nA at tt by the typical Liberty (9.0 nA of it the kept state in kit flops, the rest the hold's logic, isolation, hold-fix delay cells and the always-on clock buffers) and 0.19 nA through the header of its switched domain. The IP therefore keeps its data on about 25.4 nA at tt, about 119 pW a bit, against 114 nA before this revision. The kit's RM_IHPSG13_2P_64x32 lists 19.5 pW a bit with no sleep mode.
+Awake and idle the core draws 20.2 nA at tt (19.5 before) and 1114 nA at ff (1122 before). rf_ctrl now carries the 34 hold clamps' gate tunnelling through WL_HOLD, and rf_dout's figure fell with its narrower output-latch gate (below).
+
+rf_cal adds 17.5 nA at tt by the typical Liberty (9.0 nA of it the kept state in kit flops, the rest the hold's logic, isolation, hold-fix delay cells and the always-on clock buffers) and 0.19 nA through the header of its switched domain. The IP therefore keeps its data on about 22.4 nA at tt with the switched periphery, about 105 pW a bit (25.4 nA before it, and 114 nA before the revision that added the bench). The kit's RM_IHPSG13_2P_64x32 lists 19.5 pW a bit with no sleep mode.
 
 The transistor-level hold (`spice/rf_cal_hold.sp`, minimum devices) reproduces the RTL hold bit for bit and leaks 0.69 nA at tt (0.48 ss, 110 ff, 0.80 sf, 17 fs), so with the header rf_cal's part would be 0.88 nA at tt. It is not yet instanced in rf_core.
 
@@ -41,7 +44,7 @@ The two row decoders with their predecoders, the read port's input latches (RE a
 | rf_psupply (header, its gate driver, periphery-good detector) | VDD | header off |
 | WL_HOLD and AWAKE gates in rf_ctrl | VDD | WL_HOLD high, AWAKE low |
 
-The header is one PMOS finger of 24 um at L 0.26 um. In the kit's model a finger of 12 um or less leaks several times more per micrometre, so a smaller header leaks more and saves nothing in restore time (`benches/unit/periph_supply.sp`, schematic, decoders alone):
+The header is one PMOS finger of 24 um at L 0.26 um. In the kit's model a finger of 12 um or less leaks several times more per micrometre, so a smaller header leaks more and saves little restore time. The sweep below is the decoders alone on VDDP (`benches/unit/periph_supply.sp` with the header's size changed, schematic, run with the detector's first version, a single NMOS):
 
 | Header | Domain asleep, tt / ff (nA) | Restore to 95% at ss (ns) |
 |---|---|---|
@@ -56,7 +59,7 @@ The domain's figure includes the 34 hold clamps' gate tunnelling and the detecto
 
 ### Wake and sleep entry
 
-SLEEP falls just after CLK edge n. The sleep latch opens as CLK falls, SLP_N rises and the header turns on. The detector reads VDDP itself on VDD, a 1 um PMOS against three minimum NMOS in series, so PGOOD rises once VDDP passes about 0.6 VDD (0.56 VDD at ss, 0.63 at ff). WL_HOLD = nand(SLP_N, PGOOD) then falls and releases the clamps, and AWAKE, its complement, opens the gates of WWL_EN and RWL_EN. Edge n+1, the first access, comes half a cycle after the header turned on. A word line can therefore open only on a VDDP that the detector has seen above 0.6 VDD, and the unit deck at ss restores VDDP to 95% 1.05 ns after SLP_N, PGOOD after 0.70 ns and WL_HOLD after 0.96 ns, against the 5 ns of the half cycle. While the rail comes up, the clamps hold the word lines within 15 mV of VSS and DWL within 34 mV.
+SLEEP falls just after CLK edge n. The sleep latch opens as CLK falls, SLP_N rises and the header turns on. The detector reads VDDP itself on VDD, a 1 um PMOS against three minimum NMOS in series, so PGOOD rises once VDDP passes about 0.6 VDD (0.56 VDD at ss, 0.63 at ff). WL_HOLD = nand(SLP_N, PGOOD) then falls and releases the clamps, and AWAKE, its complement, opens the gates of WWL_EN and RWL_EN. Edge n+1, the first access, comes half a cycle after the header turned on. A word line can therefore open only on a VDDP that the detector has seen above 0.6 VDD. The timing at each corner is in the table below, against the 5 ns of the half cycle.
 
 We read the real rail rather than a replica of it. The detector sees the rail and its load as they are, and the gate that it drives only ever delays an enable, so a late PGOOD shows as a wrong first word in the wake bench.
 
@@ -81,9 +84,9 @@ At each sleep the rail starts at VSS, so the array draws its ungated current at 
 | 100 ms | 0.478 | 0.0259 | 112.5 | 0.452 | 7.17 |
 | 1 s | 0.467 | 0.0187 | 112.5 | 0.446 | 7.16 |
 
-With the rest of the core, rf_cal and the wake charge added, the IP averages 27.3 nA at tt over 1 ms of sleep, 25.6 nA over 10 ms, 25.4 nA over 100 ms and 25.4 nA over 1 s. Sleeping pays for itself after about 0.18 ms at tt: the wake's 1.03 pC and the 1.15 pC that the array draws above its settled current while the rail rises, over the 11.9 nA that sleep saves against the core awake and idle.
+With the rest of the core, rf_cal and the wake charge added, the IP averaged 27.3 nA at tt over 1 ms of sleep, 25.6 nA over 10 ms, 25.4 nA over 100 ms and 25.4 nA over 1 s before the switched periphery. With it the core asleep is 2.93 nA lower and a wake 0.47 pC dearer (1.50 pC), which by arithmetic on the same figures gives 24.8, 22.7, 22.5 and 22.5 nA (not rerun through the model bench). Sleeping pays for itself after about 0.17 ms at tt: the wake's 1.50 pC and the 1.15 pC that the array draws above its settled current while the rail rises, over the 15.5 nA that sleep saves against the core awake and idle.
 
-One transistor run checks the 1 ms interval at tt: `python3 tools/sleep_average.py tt --netlist CELLS` (the wake bench's cells.spice, so the column extracted) sleeps the whole core for 1 ms from a rail at VSS with CLK stopped. The rail reached 0.424 V (the composed rail is 0.643 V), and the core drew 1.007 nA on average from VDDA and 7.129 nA from VDD. The model gives 1.37 nA for the array over the same 1 ms, 36% above the transistors. The cause, the model's rise of the rail from VSS or its current below the settled rail, is not traced yet. Over the whole IP's 27.3 nA that is 0.36 nA, or 1.3%. The VDD part agrees with the retention bench's 7.15 nA at the settled rail within 0.3%.
+One transistor run checks the 1 ms interval at tt: `python3 tools/sleep_average.py tt --netlist CELLS` (the wake bench's cells.spice, so the column extracted) sleeps the whole core for 1 ms from a rail at VSS with CLK stopped. The rail reached 0.424 V (the composed rail is 0.643 V), and the core drew 1.007 nA on average from VDDA and 7.129 nA from VDD. The model gives 1.37 nA for the array over the same 1 ms, 36% above the transistors. The cause, the model's rise of the rail from VSS or its current below the settled rail, is not traced yet. Over the whole IP's 27.3 nA that is 0.36 nA, or 1.3%. The VDD part agrees with the retention bench's 7.15 nA at the settled rail within 0.3%. That run predates the switched periphery and was not repeated.
 
 ## Attempts on the targets
 
@@ -92,5 +95,6 @@ The targets are 4 nA for the core at tt, 400 nA at ff 85 C, 0.8 nA for the array
 1. The read foot (doc/failures.md): the array at tt went from 2.42 to 0.49 nA and met its target. The columns' periphery went from 2.26 to 2.16 nA at tt with minimum PMOS in the write drivers' first inverters.
 2. The periphery's off devices: long-channel PMOS where they are off in sleep, narrower NMOS where they only tunnel, and the delay chain's gate loads at VSS in sleep. The decoders went from 2.68 to 1.36 nA each at tt and rf_ctrl from 2.98 to 1.23 nA (`benches/unit/periph_sleep.sp`, schematic).
 3. rf_cal's sequencer domain: 99 nA at tt down to 17.7 nA, with the kept state still in kit cells.
+4. The switched periphery supply (above), with the output latch's gate narrowed and three pull-ups that are off in sleep given long channels. The core went from 7.64 to 4.71 nA at tt and from 557.3 to 388.2 nA at ff, which meets the ff target and misses the tt one by 0.71 nA.
 
-The core stays at 7.64 nA at tt and 557 nA at ff, because the decoders, rf_ctrl and rf_dout are never gated. A switched supply for the decoders would save about 2.5 nA at tt and 120 nA at ff (`benches/unit/periph_header.sp`, a 20 um header, schematic), at 0.40 pC of wake charge. It needs the periphery-good gate on the word-line enables and is not built.
+At tt what is left is mostly on VDD by necessity: the columns' periphery (1.94 nA, drawn and not changed here), rf_ctrl (1.15 nA, of which the sixteen data latches about 0.25, the clock and latch-clock drivers about 0.35 and the hold clamps' tunnelling about 0.1) and rf_dout (0.73 nA), which must keep Q. The write port's latches would take about 0.08 nA more onto VDDP, but with them there the awake deck crawled (see the note in `spice/rf_ctrl.sp`). Moving the data latches onto VDDP would leave DL, a gate input of every column, hanging near VSS on leakage in sleep, and we did not take that without an isolation clamp, whose tunnelling would eat most of the 0.25 nA.
