@@ -59,7 +59,27 @@ The domain's figure includes the 34 hold clamps' gate tunnelling and the detecto
 
 ### Wake and sleep entry
 
-SLEEP falls just after CLK edge n. The sleep latch opens as CLK falls, SLP_N rises and the header turns on. The detector reads VDDP itself on VDD, a 1 um PMOS against three minimum NMOS in series, so PGOOD rises once VDDP passes about 0.6 VDD (0.56 VDD at ss, 0.63 at ff). WL_HOLD = nand(SLP_N, PGOOD) then falls and releases the clamps, and AWAKE, its complement, opens the gates of WWL_EN and RWL_EN. Edge n+1, the first access, comes half a cycle after the header turned on. A word line can therefore open only on a VDDP that the detector has seen above 0.6 VDD. The timing at each corner is in the table below, against the 5 ns of the half cycle.
+SLEEP falls just after CLK edge n. The sleep latch opens as CLK falls, SLP_N rises and the header turns on. The detector reads VDDP itself on VDD, a 1 um PMOS against three minimum NMOS in series, so PGOOD rises once VDDP passes about 0.6 VDD (0.56 VDD at ss, 0.63 at ff). WL_HOLD = nand(SLP_N, PGOOD) then falls and releases the clamps, and AWAKE, its complement, opens the gates of WWL_EN and RWL_EN. Edge n+1, the first access, comes half a cycle after the header turned on. A word line can therefore open only on a VDDP that the detector has seen above 0.6 VDD. The timing at each corner is below, from SLP_N rising, against the 5 ns of the half cycle (`python3 tools/ngdev.py benches/unit/periph_supply.sp --corner C`, schematic, both decoders with 30 fF on the word lines watched):
+
+| Corner | VDDP at 95% (ns) | PGOOD (ns) | WL_HOLD released (ns) | Word line peak, WWL and RWL / DWL (mV) |
+|---|---|---|---|---|
+| tt | 0.72 | 0.57 | 0.74 | 14 / 27 |
+| ss | 1.05 | 0.91 | 1.17 | 13 / 21 |
+| ff | 0.57 | 0.48 | 0.61 | 17 / 45 |
+| sf | 0.88 | 0.79 | 1.03 | 13 / 24 |
+| fs | 0.94 | 0.70 | 0.91 | 13 / 26 |
+
+The whole core wakes as before at every corner, with the first read at the edge after SLEEP falls (wake bench, extracted column, `signoff sim signoff/rf16x16.toml wake --corner C`, development runs on branch periph):
+
+| Corner | Wake to first valid read, earlier / now (ns) | Read word correct | Charge of one wake, earlier / now (pC) |
+|---|---|---|---|
+| tt | 11.38 / 11.50 | yes | 1.03 / 1.50 |
+| ss | 12.26 / 12.41 | yes | 0.84 / 1.23 |
+| ff | 10.98 / 11.07 | yes | 1.21 / 1.73 |
+| sf | 11.84 / 11.97 | yes | 0.87 / 1.27 |
+| fs | 11.83 / 11.98 | yes | 0.88 / 1.30 |
+
+SLEEP fell 9.56 to 9.66 ns before the read's edge, one cycle after SLEEP_REQ, with no glitch, and the sleep rail moved by at most 0.04 mV until SLEEP fell.
 
 We read the real rail rather than a replica of it. The detector sees the rail and its load as they are, and the gate that it drives only ever delays an enable, so a late PGOOD shows as a wrong first word in the wake bench.
 
@@ -71,7 +91,15 @@ An input pin may stay high in sleep. The latches on VDDP therefore keep their pa
 
 A sleep now pays the restore of VDDP on top of the wake it paid before. The break-even interval below is the extra wake charge over the current that the switched supply saves, both from the whole core (wake and retention benches, extracted column). Only tt and ff have a retention run; at the other corners the decoders' share comes from the unit deck.
 
-BREAK_EVEN_TABLE
+| Corner | Extra wake charge (pC) | Current saved (nA) | Break-even interval |
+|---|---|---|---|
+| tt | 0.47 | 2.93 (retention) | 0.16 ms |
+| ss | 0.39 | 0.20 (decoders alone, unit deck) | 1.9 ms |
+| ff | 0.52 | 169.1 (retention) | 3.1 us |
+| sf | 0.40 | 1.50 (decoders alone, unit deck) | 0.27 ms |
+| fs | 0.42 | 18.8 (decoders alone, unit deck) | 22 us |
+
+At ss, sf and fs the saving of the read port's latches and the delay chain is left out, so those intervals are upper bounds. A sleep shorter than the interval costs charge, which matters only at ss, where the core leaks 0.58 nA in all.
 
 ## Average over a sleep
 
