@@ -62,7 +62,7 @@ Xctrl wa_l0 wa_l1 wa_l2 wa_l3 ra_l0 ra_l1 ra_l2 ra_l3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + wwl_en rwl_en wden pre_n doen slp slp_n clk we wa0 wa1 wa2 wa3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ re ra0 ra1 ra2 ra3 sleep dwl_w dwl_r vdd 0 rf_ctrl
++ re ra0 ra1 ra2 ra3 sleep dwl_w dwl_r vdd wl_hold vdd vdd 0 rf_ctrl
 Xdout q so doen vdd 0 rf_dout
 
 * DUMMY WORD LINES

@@ -16,9 +16,9 @@ Vwhole vdd vdd_whole 0
 
 * BOTH DECODERS, inputs at their sleep levels
 XWDEC wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 dwl_w
-+ 0 0 0 0 0 vddp_meter 0 rf_rowdec
++ 0 0 0 0 0 0 vddp_meter 0 rf_rowdec
 XRDEC rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 dwl_r
-+ 0 0 0 0 0 vddp_meter 0 rf_rowdec
++ 0 0 0 0 0 0 vddp_meter 0 rf_rowdec
 
 * WORD-LINE CLAMPS
 * Each line is held low by a minimum NMOS on SLP while the decoders are off.
@@ -62,9 +62,9 @@ XCRD dwl_r slp 0 wl_clamp
 
 * THE SAME DECODERS UNSWITCHED, for the leakage saved
 XWDEC_ON uwl0 uwl1 uwl2 uwl3 uwl4 uwl5 uwl6 uwl7 uwl8 uwl9 uwl10 uwl11 uwl12 uwl13 uwl14 uwl15 udwl
-+ 0 0 0 0 0 vdd_whole 0 rf_rowdec
++ 0 0 0 0 0 0 vdd_whole 0 rf_rowdec
 XRDEC_ON vwl0 vwl1 vwl2 vwl3 vwl4 vwl5 vwl6 vwl7 vwl8 vwl9 vwl10 vwl11 vwl12 vwl13 vwl14 vwl15 vdwl
-+ 0 0 0 0 0 vdd_whole 0 rf_rowdec
++ 0 0 0 0 0 0 vdd_whole 0 rf_rowdec
 
 .control
 set num_threads=1

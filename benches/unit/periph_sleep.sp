@@ -16,7 +16,7 @@ Vhigh high 0 {vdd}
 
 * ROW DECODER, EN low, address 0
 XDEC wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl
-+ 0 0 0 0 en vdd_rowdec 0 rf_rowdec
++ 0 0 0 0 en 0 vdd_rowdec 0 rf_rowdec
 Ven en 0 0
 
 * CONTROL, CLK low, SLEEP high, every other input low
@@ -24,7 +24,7 @@ XCTRL wa_l0 wa_l1 wa_l2 wa_l3 ra_l0 ra_l1 ra_l2 ra_l3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15
 + wwl_en rwl_en wden pre_n doen slp slp_n 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 high dwl_w dwl_r vdd_ctrl 0 rf_ctrl
++ 0 0 0 0 0 high dwl_w dwl_r 0 wl_hold vdd_ctrl vdd_ctrl 0 rf_ctrl
 Vdwlw dwl_w 0 0
 Vdwlr dwl_r 0 0
 

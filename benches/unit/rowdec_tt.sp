@@ -33,7 +33,7 @@ XBA3 a3 a3_source vdd 0 sg13g2_buf_1
 
 * DECODER
 XDEC wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl
-+ a0 a1 a2 a3 en vdd_decoder 0 rf_rowdec
++ a0 a1 a2 a3 en 0 vdd_decoder 0 rf_rowdec
 
 * WORD LINE LOADS
 .subckt wl_load WL VSS
