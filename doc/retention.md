@@ -26,7 +26,7 @@ The retention bench at tt and ff 85 C, extracted column (`signoff sim signoff/rf
 | Array (VDDA) | 0.41 | 0.41 | 113.6 | 113.6 |
 | Whole core | 7.64 | 4.71 | 557.3 | 388.2 |
 
-Awake and idle the core draws 20.2 nA at tt (19.5 before) and 1114 nA at ff (1122 before). rf_ctrl now carries the 34 hold clamps' gate tunnelling through WL_HOLD, and rf_dout's figure fell with its narrower output-latch gate (below).
+Awake and idle the core draws 20.2 nA at tt (19.5 before) and 1114 nA at ff (1122 before). rf_ctrl now carries the 34 hold clamps' gate tunnelling through WL_HOLD, and rf_dout's figure fell with its narrower output-latch gate (see the changes on VDD below).
 
 rf_cal adds 17.5 nA at tt by the typical Liberty (9.0 nA of it the kept state in kit flops, the rest the hold's logic, isolation, hold-fix delay cells and the always-on clock buffers) and 0.19 nA through the header of its switched domain. The IP therefore keeps its data on about 22.4 nA at tt with the switched periphery, about 105 pW a bit (25.4 nA before it, and 114 nA before the revision that added the bench). The kit's RM_IHPSG13_2P_64x32 lists 19.5 pW a bit with no sleep mode.
 
@@ -86,6 +86,13 @@ We read the real rail rather than a replica of it. The detector sees the rail an
 At sleep entry SLP rises at the falling edge of cycle n, after that cycle's access. WL_HOLD rises and AWAKE falls with SLP_N, and the header turns off. VDDP then decays through the domain's own leakage and settles within a few millivolts of VSS.
 
 An input pin may stay high in sleep. The latches on VDDP therefore keep their pass-gate PMOS and both keeper PMOS in a VDD well, because in a VDDP well a high pin would forward-bias their drain junctions and feed VDDP. The latch clocks stay on VDD, so the keeper side of every latch on VDDP is closed in sleep and a high pin has no path into VDDP through it.
+
+### Changes on VDD
+
+Three smaller cuts went in beside the switched supply:
+- rf_dout's input gate is a 0.3 um NMOS and a 0.3 um PMOS at L 0.26 um (0.45 um each before). In sleep SO is clamped low, so a latch storing 1 leaked through its closed gate into SO, 5.5 nA a slice at ff 85 C, now 3.3 nA. It costs 87 ps from DOEN to a falling Q at ss (unit deck).
+- rf_dout's keeper driver XP2 and rf_ctrl's XP_WDENB and the new XP_AWAKE have 0.26 um channels, as each is off in sleep and untimed or holding only.
+- The read access at ss went from 2.57 to 2.72 ns at 0 C and from 2.63 to 2.79 ns at 85 C, against 4 ns (`signoff sim signoff/rf16x16.toml read_access`, extracted column), and active power at tt from 249 to 249.2 uW (`signoff sim signoff/rf16x16.toml active_power --corner tt`).
 
 ### Break-even sleep interval
 
