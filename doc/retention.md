@@ -92,7 +92,7 @@ An input pin may stay high in sleep. The latches on VDDP therefore keep their pa
 Three smaller cuts went in beside the switched supply:
 - rf_dout's input gate is a 0.3 um NMOS and a 0.3 um PMOS at L 0.26 um (0.45 um each before). In sleep SO is clamped low, so a latch storing 1 leaked through its closed gate into SO, 5.5 nA a slice at ff 85 C, now 3.3 nA. It costs 87 ps from DOEN to a falling Q at ss (unit deck).
 - rf_dout's keeper driver XP2 and rf_ctrl's XP_WDENB and the new XP_AWAKE have 0.26 um channels, as each is off in sleep and untimed or holding only.
-- The read access at ss went from 2.57 to 2.72 ns at 0 C and from 2.63 to 2.79 ns at 85 C, against 4 ns (`signoff sim signoff/rf16x16.toml read_access`, extracted column), and active power at tt from 249 to 249.2 uW (`signoff sim signoff/rf16x16.toml active_power --corner tt`).
+- The read access at ss went from 2.57 to 2.72 ns at 0 C and from 2.63 to 2.79 ns at 85 C, against 4 ns (`signoff sim signoff/rf16x16.toml read_access`, extracted column), and active power at tt from 249 to 249.2 uW (`signoff sim signoff/rf16x16.toml active_power --corner tt`). The checkerboard at tt read all 512 bits before and after its sleeps, with WDEN falling 540 ps after the written word line (529 before) and the sleep rail within 0.01 mV (`signoff sim signoff/rf16x16.toml checkerboard --corner tt`). It was not run at the other four corners.
 
 ### Break-even sleep interval
 
