@@ -111,8 +111,9 @@ XN_SLP SLP SLP_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u  ; off in sleep, releases 1
 XP_SLP SLP SLP_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; sleep entry is not timed, no wider than the NMOS for leakage
 
 * PERIPHERY GOOD
-* The decoders and the delay chain run from VDDP, which rf_psupply switches off with SLP. The word-line
-* enables wait for AWAKE = SLP_N & PGOOD, and WL_HOLD, its complement, holds every word line low meanwhile.
+* The decoders, the read port's latches and the delay chain run from VDDP, which rf_psupply switches off with
+* SLP. The word-line enables wait for AWAKE = SLP_N & PGOOD, and WL_HOLD, its complement, holds every word
+* line low meanwhile.
 XP_WLHA WL_HOLD SLP_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not timed
 XP_WLHB WL_HOLD PGOOD VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not timed
 XN_WLHA WL_HOLD PGOOD WLH_1 VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, releases 34 clamp gates and wire, about 40 fF
