@@ -102,20 +102,41 @@ def write_then_read(words, code):
     return pins, reads, stop
 
 
-def asleep(code, level):
-    """Initial conditions of the sleep path for a run that starts asleep, the clock low.
+# The enables' and addresses' input latches and the core nets they drive, and those of them on VDDP
+INPUT_LATCHES = {"WE": "xcore.xctrl.we_l", "RE": "xcore.xctrl.re_l"}
+INPUT_LATCHES |= {f"{port}{bit}": f"xcore.{port.lower()}_l{bit}" for port in ("WA", "RA") for bit in range(4)}
+SWITCHED_LATCHES = ["RE", "RA0", "RA1", "RA2", "RA3"]
+
+
+def asleep(code, level, high=()):
+    """Initial conditions of the sleep path for a run that starts asleep, the clock low, with the input pins in
+    high at VDD and the others at VSS.
 
     Without them the operating point may wake the macro: the sleep latch is transparent while CLK is low, and
     in a start from uic FON rose for a moment and the active path pulled the rail 352 mV towards VSS (wake
-    bench, tt), which leakage recharges only over tens of microseconds.
+    bench, tt), which leakage recharges only over tens of microseconds. The switched periphery starts off:
+    without VDDP and the nodes of the input latches set, the transient op of the sleeping core stopped on its
+    time step (retention at tt, wake at ss). A latch on VDDP whose pin is high holds its input node at VDD
+    through its gate, which sits in a VDD well.
     """
+    unknown = set(high) - set(INPUTS)
+    if unknown:
+        raise ValueError(f"no input pin {', '.join(sorted(unknown))}")
     nodes = {"sleep": level, "xcore.xctrl.xlatch_sleep.store": level, "xcore.xctrl.xlatch_sleep.store_n": 0,
              "xcore.xctrl.sleep_l": level, "xcore.slp_n": 0, "xcore.slp": level,
              "xcore.xctrl.clkb": level, "xcore.xctrl.clki": 0,
-             "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0}
+             "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0,
+             "xcore.vddp": 0, "xcore.xpsup.hdr_off": level, "xcore.pgood": 0, "xcore.wl_hold": level, "xcore.xctrl.awake": 0,
+             "xcore.xpsup.vddp_low": level, "xcore.xpsup.det_1": 0, "xcore.xpsup.det_2": 0}
     for bit in range(trim.BITS):
         selected = code >> bit & 1
         nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}
+    for pin, output in INPUT_LATCHES.items():
+        latch, state = f"xcore.xctrl.xlatch_{pin.lower()}", pin in high
+        if pin in SWITCHED_LATCHES:
+            nodes |= {f"{latch}.store": level * state, f"{latch}.store_n": 0, f"{latch}.hold_p": 0, f"{latch}.hold_n": 0, output: 0}
+        else:
+            nodes |= {f"{latch}.store": level * state, f"{latch}.store_n": level * (not state), output: level * state}
     lines = [f"v({node})={volts:.4g}" for node, volts in nodes.items()]
     return [".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8)]
 
@@ -361,7 +382,7 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9, quiet=QUIET):
     split_path.write_text(split)
     vvp, start = cosim.compile_rtl(where, code)
     start_opposite = [f"v(xcore.xdout{bit}.store)={level * (words[0] >> bit & 1)}" for bit in range(BITS)]
-    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level)
+    extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level, {"RE"})
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
     extra += cosim.deck_lines(vvp, start, level)
     saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)", "i(vdda)"]

@@ -158,3 +158,10 @@ def test_run_read_under_another_name_fails():
     _, meters = retention.split_supplies((CASES / "retention_core.sp").read_text())
     with pytest.raises(spice.SimulationError):
         retention.state_currents(state_values(meters, "asleep"), meters, "awake", 4e-7)
+
+
+def test_switched_decoders_are_read_through_the_header():
+    _, meters = retention.split_supplies(retention.core_text())
+    blocks = {(block, supply) for _, _, block, supply in meters}
+    assert ("rf_psupply", "VDD") in blocks
+    assert not any(block == "rf_rowdec" for block, _ in blocks)
