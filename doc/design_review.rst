@@ -174,13 +174,13 @@ Review of the third landing and of the third revised plan
    * - R5
      - The IP's retention current is set outside the array: the whole sleeping rf_core drew 14.7 nA at tt and 976 nA at ff 85 C, and rf_cal's kit cells leak 99 nA at tt, against 2.42 nA for the array
      - high
-     - The IP's retention current became the figure: the read foot rises in sleep, the periphery's off devices have long channels or less width, and rf_cal's sequencer sits in a header-switched domain with its clock gated. The core asleep fell to 7.64 nA at tt and 557 nA at ff, rf_cal to 17.7 nA (doc/retention.md). The core's 4 and 400 nA targets and rf_cal's 2 nA are not met yet: the periphery's switched supply and the transistor-level hold in the core are not built
-     - Project rows ``retention_core``, ``retention_core_typical``, ``retention_gated`` (retention bench, five corners) and ``retention_cal_typical`` (flow); the unmet ones and the unbuilt parts stand in ``signoff/pending``; doc/retention.md
+     - The IP's retention current became the figure: the read foot rises in sleep, the periphery's off devices have long channels or less width, the decoders and the read port's latches sit on a switched supply, and rf_cal keeps its state in a transistor-level hold while its synthesized sequencer sits in a header-switched domain. The core asleep fell to 4.71 nA at tt and 388 nA at ff, rf_cal to 0.88 nA at tt (doc/retention.md). The core's 4 nA at tt is missed after three attempts; the hold is not yet instanced in rf_core
+     - Project rows ``retention_core``, ``retention_core_typical``, ``retention_gated`` (wake bench, five corners) and ``retention_cal_typical`` (cal_retention); the unmet one and the unbuilt part stand in ``signoff/pending``; doc/retention.md
    * - R6
      - The read device tunnels through its gate in sleep (1.96 of the array's 2.42 nA at tt), and the stored data move the rail by up to 24 mV
      - high
      - The read stacks end on a per-column read foot, tied to VSS awake and lifted from VDD in sleep (0.98 V at tt); RBL sleeps high on its keeper with SO clamped low. The array at tt fell from 2.42 to 0.49 nA, and one column storing zeros or ones draws within 0.3% of the same. Calibrated on zeros and holding ones, the whole core at tt settled 2.3 mV above the composed rail (was 23.6 mV) with all 256 bits held at 230 mV of SNM; at sf the replica folded 0.5 mV into the loss rail and the array held at 210 mV
-     - Project row ``retention_array_typical`` (0.8 nA at tt), the array asleep and ungated printed at every corner by the retention bench; ``tools/core_op.py --calibrate zeros --hold ones`` at tt and sf, outside CI (doc/sizing.md)
+     - Project row ``retention_array_typical`` (0.8 nA at tt), the array asleep and ungated printed at every corner by the wake bench; ``tools/core_op.py --calibrate zeros --hold ones`` at tt and sf, outside CI (doc/sizing.md)
    * - R7
      - The code window is missed inside the supply range (CAL_FLOOR at fs 85 C from about 1.13 V, and at ss 1.32 V 0 C)
      - high
@@ -219,5 +219,5 @@ Review of the third landing and of the third revised plan
    * - Q5
      - A late restore of a switched periphery supply could open a word line on a partial supply
      - medium
-     - Not built yet: the periphery has no switched supply, so no restore can lag a word line. The periphery-good gate comes with the switched supply
-     - Nothing yet; ``periphery_switched_supply`` in ``signoff/pending``
+     - The decoders' supply VDDP is watched by a detector on VDD; WWL_EN and RWL_EN wait for AWAKE (SLP_N and periphery good), and every word line is clamped low until then. At ss VDDP reaches 95% 1.05 ns after the header turns on and the clamps release at 1.17 ns, against the 5 ns half cycle before the first access
+     - ``benches/unit/periph_supply.sp`` at five corners (doc/retention.md); rows ``wake_time`` and ``sleep_falls_before_read`` and the wake bench's ``wake_word_ok`` at every corner; ``checkerboard`` at every corner

@@ -12,7 +12,6 @@ OUTPUTS = [f"Q{bit}" for bit in range(BITS)]
 SLEEPING = [name for name in INPUTS if name not in cosim.TO_CORE] + cosim.PINS  # rf_cal drives the rest
 TIMED = ["clk", "src_sleep_req", "sleep"] + [f"code{bit}" for bit in range(trim.BITS)]  # what sleep_timing reads
 RETRIED = []  # titles of the transients that were run a second time
-QUIET = 100e-9  # CLK stopped before the wake bench's first edge
 
 
 def rise(cycle):
@@ -116,7 +115,8 @@ def asleep(code, level, high=()):
     in a start from uic FON rose for a moment and the active path pulled the rail 352 mV towards VSS (wake
     bench, tt), which leakage recharges only over tens of microseconds. The switched periphery starts off:
     without VDDP and the nodes of the input latches set, the transient op of the sleeping core stopped on its
-    time step (retention at tt, wake at ss). A latch on VDDP whose pin is high holds its input node at VDD
+    time step (retention at tt, wake at ss), and so did that of the wake deck with every block on its own
+    meter at tt, at WDEN, until the word-line enables, the dummy word lines and WDEN were set low. A latch on VDDP whose pin is high holds its input node at VDD
     through its gate, which sits in a VDD well.
     """
     unknown = set(high) - set(INPUTS)
@@ -127,7 +127,8 @@ def asleep(code, level, high=()):
              "xcore.xctrl.clkb": level, "xcore.xctrl.clki": 0,
              "xcore.xfoot.f1": 0, "xcore.xfoot.f2": level, "xcore.fon": 0,
              "xcore.vddp": 0, "xcore.xpsup.hdr_off": level, "xcore.pgood": 0, "xcore.wl_hold": level, "xcore.xctrl.awake": 0,
-             "xcore.xpsup.vddp_low": level, "xcore.xpsup.det_1": 0, "xcore.xpsup.det_2": 0}
+             "xcore.xpsup.vddp_low": level, "xcore.xpsup.det_1": 0, "xcore.xpsup.det_2": 0,
+             "xcore.wwl_en": 0, "xcore.rwl_en": 0, "xcore.dwl_w": 0, "xcore.dwl_r": 0, "xcore.wden": 0}
     for bit in range(trim.BITS):
         selected = code >> bit & 1
         nodes |= {f"xcore.g{bit}": level * selected, f"xcore.xfoot.xs{bit}.gb": level * (1 - selected)}
@@ -356,24 +357,22 @@ def read_access():
     }
 
 
-def wake(code, rail, sleep_cycles=3, setup=1e-9, quiet=QUIET):
+def wake(code, rail, sleep_cycles=3, setup=1e-9):
     """Asleep on the settled rail, SLEEP_REQ falls setup before the CLK edge a cycle ahead of a read of
     word 0, so rf_cal drops SLEEP just after that edge and the core wakes at its falling edge.
 
-    The clock starts only after quiet, so the run gives the whole core's current asleep with CLK stopped,
-    each block on a meter of its own (rfmeas.retention). The core awake and idle runs beside it
-    (awake_idle). Returns the wake's figures and the currents in both states."""
+    The whole core asleep and awake with CLK stopped runs beside it (idle), each block on a meter of its own
+    (rfmeas.retention). Returns the wake's figures and the currents in both states."""
     words = pattern.checkerboard(WORDS, BITS)
     level = bench.vdd()
-    first = round(quiet / bench.PERIOD)
     pins = stimulus.Pins(SLEEPING)
     cosim.override(pins, code)
     pins.set("RE", 0, 1)
-    falling = rise(first + sleep_cycles) - setup - stimulus.EDGE / 2
+    falling = rise(sleep_cycles) - setup - stimulus.EDGE / 2
     for time, value in cosim.request([(0, 1), (falling, 0)]):
         pins.set("SLEEP_REQ", time, value)
-    stop = rise(first + sleep_cycles + 1)
-    clock(pins, stop, first)
+    stop = rise(sleep_cycles + 1)
+    clock(pins, stop)
 
     where = bench.folder() / "wake"
     where.mkdir(parents=True, exist_ok=True)
@@ -385,23 +384,14 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9, quiet=QUIET):
     extra = bench.cell_states(words, level, rail, prefix="xcore.") + [f".ic v(vvss)={rail:.4f}"] + asleep(code, level, {"RE"})
     extra += [".ic " + " ".join(start_opposite[index:index + 8]) for index in range(0, BITS, 8)]
     extra += cosim.deck_lines(vvp, start, level)
-    saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)", "i(vdda)"]
-    kept = [retention.meter_vector(meter[0]) for meter in meters] + cell_vectors()
-    asleep_at = rise(first) - stimulus.EDGE
-    after = retention.supply_lines()
-    after += retention.reading_lines(meters, "asleep_", asleep_at, asleep_at / 2)
-    after += [f"meas tran asleep_rail find v(vvss) at={asleep_at:.6g}", "let asleep_stop_time = time[length(time) - 1]",
-              "print asleep_rail asleep_stop_time"] + retention.written_lines(words, "asleep")
-    # The 5 ns cap lets the quiet stretch pass in few points, as in the checkerboard's sleep runs.
+    saved = ["vvss"] + TIMED + [f"q{bit}" for bit in range(BITS)] + ["i(vsupply)"]
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        idle = pool.submit(awake_idle, code, words, meters, split_path)
-        values = simulate("rf16x16 wake", where, pins, stop, saved, extra, after=after, kept=kept, cap=5e-9,
-                          unbuffered=cosim.PINS, core=metered_core_lines(meters, split_path))
-        currents = {"asleep": retention.state_currents(values, meters, "asleep", stop, rail), "awake": idle.result()}
-    time, signals = waveform.read_wrdata(where / "wave.txt", [vector(node) for node in saved])
+        states = {name: pool.submit(idle, name, code, rail, words, meters, split_path) for name in ("asleep", "awake")}
+        time, signals = run("wake", pins, stop, saved, extra, unbuffered=cosim.PINS)
+        currents = {name: job.result() for name, job in states.items()}
 
-    timing = sleep_timing(time, signals, code, level, rise(first + sleep_cycles))
-    drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(first + sleep_cycles) - bench.PERIOD / 2)  # the core wakes as CLK falls
+    timing = sleep_timing(time, signals, code, level, rise(sleep_cycles))
+    drift = figures.rail_drift(time, signals["v(vvss)"], rail, rise(sleep_cycles) - bench.PERIOD / 2)  # the core wakes as CLK falls
     outputs = [signals[name] for name in q_names()]
     wake_after, released = figures.wake_time(time, signals["v(sleep)"], outputs, falling - bench.PERIOD, stop - 0.1e-9, level)
     read = waveform.word_at(time, signals, q_names(), stop - 0.5e-9, level)
@@ -409,24 +399,30 @@ def wake(code, rail, sleep_cycles=3, setup=1e-9, quiet=QUIET):
         raise spice.SimulationError(f"SLEEP fell at {released:g} s and at {timing['fell']:g} s in two readings of one run")
     # The window ends before the read's CLK edge, so it holds the wake and not the read.
     read_edge = waveform.first_crossing(time, signals["v(clk)"], level / 2, released, "rise")
-    drawn = -(signals["i(vsupply)"] + signals["i(vdda)"])
-    charge = figures.wake_charge(time, drawn, released, bench.PERIOD, read_edge - 0.2e-9 - (released - 50e-12))
+    charge = figures.wake_charge(time, -signals["i(vsupply)"], released, bench.PERIOD, read_edge - 0.2e-9 - (released - 50e-12))
     result = {"t_wake_ns": wake_after * 1e9, "wake_word_ok": int(read == words[0]), "rail_drift_mv": drift * 1e3,
               "wake_charge_pc": charge * 1e12} | timing_figures([timing])
     return result, currents
 
 
-def awake_idle(code, words, meters, split_path, at=100e-9):
-    """The whole core awake and idle with CLK stopped low and every input at its sleep level (no access,
-    SLEEP low, CODE at code and REP_D high, as calibration leaves it), read at time at from an operating
-    point with the array holding words and each output latch the last word, each block on its meter."""
+def idle(name, code, rail, words, meters, split_path, at=100e-9):
+    """The whole core asleep on rail or awake, with CLK stopped low and every input at its sleep level (no
+    access, SLEEP as asked, CODE at code and REP_D high, as calibration leaves it), read at time at from an
+    operating point with the array holding words and each output latch the last word, each block on its
+    meter. name is "asleep" or "awake"."""
+    if name not in ("asleep", "awake"):
+        raise ValueError(f"no idle state {name}")
+    sleeping = name == "asleep"
     level = bench.vdd()
-    where = bench.folder() / "awake_idle"
+    where = bench.folder() / f"{name}_idle"
     pins = stimulus.Pins(INPUTS)
     pins.set_bus("CODE", trim.BITS, 0, code)
     pins.set("REP_D", 0, 1)
-    lines = bench.supplies(level) + pins.lines(level, buffered=lambda name: name) + metered_core_lines(meters, split_path)
-    lines += bench.cell_states(words, level, 0.0, prefix="xcore.", tag="awake") + [".ic v(vvss)=0"]
+    pins.set("SLEEP", 0, int(sleeping))
+    start = rail if sleeping else 0.0
+    lines = bench.supplies(level) + pins.lines(level, buffered=lambda pin: pin) + metered_core_lines(meters, split_path)
+    lines += bench.cell_states(words, level, start, prefix="xcore.", tag=name) + [f".ic v(vvss)={start:.4f}"]
+    lines += asleep(code, level) if sleeping else []
     nodes = [f"v(xcore.xdout{bit}.store)={level * (words[-1] >> bit & 1)}" for bit in range(BITS)]
     lines += [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, BITS, 8)]
     saved = ["i(vsupply)", "i(vdda)", "v(vvss)"] + [retention.meter_vector(meter[0]) for meter in meters]
@@ -436,11 +432,11 @@ def awake_idle(code, words, meters, split_path, at=100e-9):
     lines += [".option method=gear klu reltol=1e-3", ".control", "set num_threads=1", "set xtrtol=7", spice.TRANSIENT_OP]
     lines += ["save " + " ".join(saved[index:index + 16]) for index in range(0, len(saved), 16)]
     lines += [f"tran 1n {at:.6g} 0 20n", "rusage all", *retention.supply_lines(),
-              f"meas tran awake_rail find v(vvss) at={at:.6g}",
-              "let awake_stop_time = time[length(time) - 1]", "print awake_rail awake_stop_time"]
-    lines += retention.reading_lines(meters, "awake_", at, at / 2) + retention.written_lines(words, "awake") + [".endc"]
-    values, _ = spice.run(bench.deck("rf16x16 whole core awake with the clock stopped", lines), where, "tran", transient_op=True)
-    return retention.state_currents(values, meters, "awake", at)
+              f"meas tran {name}_rail find v(vvss) at={at:.6g}",
+              f"let {name}_stop_time = time[length(time) - 1]", f"print {name}_rail {name}_stop_time"]
+    lines += retention.reading_lines(meters, f"{name}_", at, at / 2) + retention.written_lines(words, name) + [".endc"]
+    values, _ = spice.run(bench.deck(f"rf16x16 whole core {name} with the clock stopped", lines), where, "tran", transient_op=True)
+    return retention.state_currents(values, meters, name, at, rail if sleeping else None)
 
 
 def active_power(cycles=8):

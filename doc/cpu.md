@@ -154,7 +154,7 @@ After attempt 6 the run of 7dc6cc4 took 240.5 CPU-min, and the clean-clone run o
 
 7. Work repeated between benches, after counting the calibration searches of one CI run:
    - The checkerboard, wake, replica_trim and model benches, and sleep_leakage at ff, each ran the same calibration search on the same blocks at the same corner, about a CPU-minute each. The search is now made by whichever of them asks first and read back by the others (`rfmeas/shared.py`). Its key is a digest of the corner's header (corner, temperature, supply and seed), of the searched blocks as the bench's netlist defines them, of the pattern and grid, and of the project's measurement code and circuits, so a mismatch sample, a planted fault or any change to a searched block makes a search of its own. A bench that asks while another makes it waits for it. At tt, replica_trim run beside the wake bench read the wake bench's search (code 8, rail 0.6431 V, the same trials) and took 4.9 CPU-s against about 60.
-   - The retention bench ran a search and two short decks at every corner. The wake bench starts asleep on the same settled rail, so it now holds CLK stopped for its first 100 ns and reads the core asleep there, and runs the awake and idle deck beside its wake (doc/retention.md). At tt the asleep figure moved from 7.640 to 7.649 nA and the awake figure stayed at 19.52 nA.
+   - The retention bench ran a search and two short decks at every corner. Its two decks now run beside the wake deck in the wake bench, on the wake bench's search, which saves five searches. Reading the asleep current inside the wake deck itself would have saved a deck as well, and gave the same 7.649 nA at tt, but with the switched periphery that metered deck lost its operating point at tt (doc/failures.md).
    - A looser truncation tolerance was measured again on the whole write-and-read run of the checkerboard at tt (175 ns, extracted column, reltol 1e-3). trtol 14 and 20 took 10009 and 10306 Newton iterations against 10989 at the default 7, with 1341 and 1194 accepted points against 1738: the longer steps needed more iterations each, so the run's time fell by at most 9% and trtol was left at its default.
    - A calibration trial sleeps the replica through a 30 ms ramp, which took 2,000 steps. In 500 steps with Gear it takes a third of the time (601 accepted points against 2099, 1.2 s against 3.3 s at tt). Every trial deck in the run folders at hand was run both ways: 218 distinct decks from the five corners, four planted faults and a periphery variant. Every verdict was the same, and the replica's high node asleep moved by at most 0.12 mV. Near the fold, the tt trial deck at code 8 with its rail raised step by step held up to 0.6500 V in both and lost at 0.6520 V in both; at 0.6510 V it held in 2,000 steps and lost in 500. The search's loss limit at tt lies at 0.6458 V, 4 to 5 mV below both. The shorter trial therefore loses the replica about 1 mV earlier, which can only make a code stronger, and the trials now take 500 steps. The 200-step trial with the trapezoidal rule, which flipped 40 mV early, is in doc/failures.md.
 

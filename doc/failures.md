@@ -232,3 +232,8 @@ With the decoders on VDDP, the transient op of the retention bench's asleep deck
 ## The awake core crawled with the write port's latches on VDDP
 
 With all ten enable and address latches on VDDP, the retention bench's awake deck, which had taken 80 s, ran past 14 CPU-min at tt and 6 at ff without finishing, and both were stopped. The same deck with either the write port's five latches or the read port's five alone on VDDP took 76 to 80 s. The cause is not traced. The read port's latches stay on VDDP and the write port's went back to VDD, which costs about 0.08 nA at tt and 6 nA at ff.
+
+## The metered wake deck's operating point
+
+To save the retention bench's own search, the whole core's current asleep was read inside the wake deck, with every block of rf_core on a zero-volt meter and CLK held stopped for the first 100 ns. Before the switched periphery supply it gave the retention bench's 7.649 nA at tt, and at ss and ff it matched too. With the switched supply merged, the deck's transient op failed at tt at both tolerances: the analog pass that holds the initial conditions met a singular matrix at a gate node of the extracted column and then stopped on its time step at WDEN, and after WDEN, the word-line enables and the dummy word lines were set low, at a node of rf_ctrl's precharge chain. The same deck without the meters starts at tt. Fix: the wake deck is metered no more, and the asleep and awake decks of the retention bench run beside it in the wake bench, which still saves the retention bench's search.
+

@@ -4,7 +4,7 @@ The IP keeps its data asleep with CLK stopped: the array on the calibrated sleep
 
 ## How it is measured
 
-- **Core.** The wake bench starts asleep at the calibrated code on the composed rail and holds CLK stopped for its first 100 ns, with every input at its sleep level, so the whole rf_core's current asleep is read just before its first CLK edge. A short run beside it holds the core awake and idle with CLK stopped from its operating point and reads it at 100 ns. Every element of rf_core that touches VDD or VDDA has its own zero-volt meter, grouped by subcircuit, and the blocks must add up to the supply currents within 0.1%. Either run fails if any of the 256 bits is lost, and the run asleep fails if the rail moves more than 5 mV from the composed value. Until this revision the two states were taken by a retention bench of their own, with a calibration search of its own. At tt the wake bench gave 7.649 nA asleep and 19.52 nA awake, as that bench had (`signoff sim signoff/rf16x16.toml wake --corner tt`, extracted column, development run). Awake and idle is not read after the wake's access, because there the current was still falling 100 ns after the last CLK edge (23.9 nA at 50 ns, 21.9 nA at 100 ns).
+- **Core.** The wake bench runs two short decks of the whole rf_core beside its wake, with CLK stopped and every input at its sleep level: one asleep at the calibrated code with the rail starting on the composed rail, and one awake and idle, each read 100 ns after its operating point. Every element of rf_core that touches VDD or VDDA has its own zero-volt meter, grouped by subcircuit, and the blocks must add up to the supply currents within 0.1%. Either deck fails if any of the 256 bits is lost, and the one asleep fails if the rail moves more than 5 mV from the composed value. Until this revision the two decks ran in a retention bench of their own, with a calibration search of its own. Reading the asleep current inside the wake deck, before its first CLK edge, gave the same 7.649 nA at tt, but with the switched periphery the wake deck with every block on a meter lost its operating point at tt (doc/failures.md). The awake current is not read after the wake's access either, because there it was still falling 100 ns after the last CLK edge (23.9 nA at 50 ns, 21.9 nA at 100 ns, against 19.52 nA settled).
 - **rf_cal.** Only its hold (`spice/rf_cal_hold.sp`) and the header of the sequencer's domain (`spice/rf_cal_header.sp`) stay powered, and both are transistor-level blocks. cal_retention takes the whole hold through a power-on reset, a short calibration played by sources on its SEQ_ pins and a sleep request, stops the clock, checks every output against the kept state and reads the current after 10 ms. It reads the header's off current with the domain's supply at VSS. The sum is `rf_cal_asleep_na`. The stock flow builds the sequencer's domain alone, so no kit cell of rf_cal stays powered.
 - **Average.** The model bench integrates the array's current while the rail rises from VSS at each sleep (`rfmodel/average.py`). The wake bench prints the charge of one wake beyond a sleeping cycle (`wake_charge_pc`).
 
