@@ -316,8 +316,15 @@ def run(name, pins, stop, saved, extra=(), uic=False, unbuffered=()):
 
 
 def power_up():
-    """Initial conditions for a run that starts awake without an operating point: a checkerboard in the array."""
-    return bench.cell_states(pattern.checkerboard(WORDS, BITS), bench.vdd(), 0.0, prefix="xcore.")
+    """Initial conditions for a run that starts awake without an operating point: a checkerboard in the array,
+    and the switched periphery supply up. From 0 V, VDDP charged through its header in the first picoseconds,
+    and the write-and-read run at ff stopped on its time step at reltol=1e-3."""
+    level = bench.vdd()
+    nodes = {"xcore.vddp": level, "xcore.xpsup.hdr_off": 0, "xcore.xpsup.vddp_low": 0, "xcore.xpsup.det_1": 0,
+             "xcore.xpsup.det_2": 0, "xcore.pgood": level, "xcore.wl_hold": 0, "xcore.xctrl.awake": level}
+    lines = [f"v({node})={volts:.4g}" for node, volts in nodes.items()]
+    return (bench.cell_states(pattern.checkerboard(WORDS, BITS), level, 0.0, prefix="xcore.")
+            + [".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8)])
 
 
 def q_names():

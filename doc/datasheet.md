@@ -52,7 +52,7 @@ SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core, and SEQ
 
 **Active.** The footer's active path is on and VVSS sits at VSS. A write and a read can take place in the same cycle. A read of the word written in the same cycle is not characterised, and the benches read a word one cycle after it is written at the earliest.
 
-**Sleep.** With SLEEP_REQ high, rf_cal raises SLEEP, the footer's active path turns off and the clamp groups selected by CODE hold VVSS up, where the array's leakage and the clamp's current balance. Every word line is held low and both write bitlines are held high. Each column's read foot, tied to VSS while awake, is lifted from VDD (0.98 V at tt), and the read bitlines sleep high on their keepers with the sense outputs clamped low, so the read devices of cells storing 0 no longer tunnel to VSS. No access is allowed while the macro sleeps. The data are kept.
+**Sleep.** With SLEEP_REQ high, rf_cal raises SLEEP, the footer's active path turns off and the clamp groups selected by CODE hold VVSS up, where the array's leakage and the clamp's current balance. Every word line is held low and both write bitlines are held high. Each column's read foot, tied to VSS while awake, is lifted from VDD (0.98 V at tt), and the read bitlines sleep high on their keepers with the sense outputs clamped low, so the read devices of cells storing 0 no longer tunnel to VSS. The row decoders, the read port's input latches and the output-enable delay run from a switched supply inside the core (rf_psupply), which turns off with the core's sleep state, and every word line is then held low by always-on clamps. At wake the switched supply is restored within the half cycle before the first access, and the word-line enables wait for a periphery-good detector on it (1.05 ns to 95% at ss, schematic unit deck). No access is allowed while the macro sleeps. The data are kept.
 
 **Sleep with CLK stopped.** CLK may stop low once SLEEP is high. rf_cal's sequencer domain is then off, and its always-on hold keeps CODE, SLEEP and the status with no clock. To wake, CLK restarts with SLEEP_REQ low set up before its first rising edge n: SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1. CLK must run through a calibration and while a start is pending.
 
