@@ -30,37 +30,39 @@ Each footer slice holds the active path (a stacked pair of 1.5 um NMOS, on while
 
 ## Retention current
 
-The product's figure is what the whole IP draws while it keeps its data with CLK stopped. At tt the core draws 7.64 nA asleep (decoders 2.72, columns' periphery 1.94, rf_ctrl 1.26, rf_dout 0.89, the array 0.41 nA) and rf_cal 17.7 nA, 25.4 nA in all or 119 pW a bit, from 114 nA before this revision; at ff 85 C the core draws 557 nA (retention and flow benches, development runs; doc/retention.md). The targets of 4 nA for the core at tt, 400 nA at ff and 2 nA for rf_cal are not met yet and stand in `signoff/pending`, with the periphery's switched supply and the transistor-level hold in the core not yet built.
+The product's figure is what the whole IP draws while it keeps its data with CLK stopped. At tt the core draws 4.71 nA asleep (columns' periphery 1.94, rf_ctrl 1.15, rf_dout 0.73, the array 0.41, rf_footdrv 0.21, the replica 0.20 and the switched periphery's header 0.07 nA) and rf_cal 0.88 nA (its transistor hold 0.69, the sequencer domain's header 0.19), 5.59 nA in all or 26 pW a bit, from 25.4 nA in the previous revision and 114 nA before the retention work. At ff 85 C the core draws 388 nA and rf_cal 118 nA (wake and cal_retention benches, clean-clone CI run of a410b90; doc/retention.md). The row decoders, the read port's latches and the output-enable delay sit on a switched supply, and rf_cal keeps its state in a hold in minimum devices while its sequencer's domain is switched off. The core's 4 nA at tt is missed after three recorded attempts and stands in `signoff/pending` with its best figure; 400 nA at ff and rf_cal's 2 nA are met. The hold is checked as a block and is not yet instanced in rf_core.
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on revision 7dc6cc4 (`signoff run` of both configurations), with every bench on the extracted column and the other blocks as schematics. The column's configuration signs off (SIGNOFF PASS). rf16x16's run ended in SIGNOFF FAIL on its faults check: two planted circuit faults were not caught (doc/failures.md), and they now stand in `signoff/pending` as missed, so the configuration's verdict is SIGNOFF OPEN, not a sign-off. Every locked row was met at every corner. The checkerboard's sleep runs and the wake bench take SLEEP from rf_cal itself, in Icarus through d_cosim.
+Figures come from the clean-clone run of `.ci/run` on revision a410b90 (`signoff run` of both configurations, empty HOME), with every bench on the extracted column and the other blocks as schematics, unless a row names another run. The column's configuration signs off (SIGNOFF PASS). rf16x16's verdict is SIGNOFF OPEN, not a sign-off: the core's typical retention row and two planted circuit faults that are no longer caught (doc/failures.md) stand in `signoff/pending`, with the parts not yet built. Every locked row was met at every corner. The checkerboard's sleep runs and the wake bench take SLEEP from rf_cal's behavioural model, in Icarus through d_cosim.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | function_typical, bits correct (30-cycle sleep) | at least 512 | 512 | | | | |
 | checkerboard, bits correct | at least 512 | 512 | 512 | 512 | 512 | 512 |
-| read_access, CLK pin to Q (ns) | at most 4 | | 2.57 (0 C), 2.63 (85 C) | | | |
+| read_access, CLK pin to Q (ns) | at most 4 | | 2.72 (0 C), 2.79 (85 C) | | | |
 | sleep_leakage, asleep over ungated array (%) | at most 50 | | | 35.9 | | |
 | replica holds at the code / fails one weaker | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | calibrated clamp code | 2 to 253 | 8 | 41 | 25 | 34 | 3 |
 | loss rail minus calibrated rail (mV) | 0 to 40 | 3.4 | 2.1 | 2.0 | 2.9 | 6.0 |
 | nominal hold SNM at the calibrated rail (mV) | at least 163 | 226 | 255 | 213 | 204 | 229 |
 | active_power, both ports every cycle (uW) | at most 500 | 249 | | | | |
-| wake to first valid read with rf_cal's SLEEP (ns), stretch | at most 20 | 11.38 | 12.26 | 10.98 | 11.84 | 11.83 |
+| wake to first valid read with rf_cal's SLEEP (ns), stretch | at most 20 | 11.50 | 12.41 | 11.07 | 11.97 | 11.98 |
 | SLEEP falling before the read's CLK edge, with rf_cal (ns) | at least 1 | 9.62 | 9.56 | 9.66 | 9.60 | 9.58 |
-| sleep rail drift until SLEEP falls, wake (mV) | within 20 | -0.01 | 0.03 | 0.03 | -0.04 | -0.02 |
-| sleep rail drift, checkerboard (mV) | within 20 | 0.02 | 0.04 | 0.05 | -0.05 | -0.03 |
-| WDEN falling after the written word line (ps) | at least 0 | 529 | 862 | 404 | 701 | 648 |
-| peak active VVSS (mV), printed | | 19 | 15 | 27 | 18 | 16 |
+| sleep rail drift until SLEEP falls, wake (mV) | within 20 | -0.01 | 0.03 | 0.04 | -0.04 | -0.02 |
+| sleep rail drift, checkerboard (mV) | within 20 | -0.01 | 0.02 | 0.02 | -0.04 | -0.02 |
+| WDEN falling after the written word line (ps) | at least 0 | 540 | 885 | 418 | 725 | 685 |
+| peak active VVSS (mV), printed | | 19 | 14 | 28 | 18 | 16 |
 | model sleep current against transistors' (%) | at most 15 | 4.0 | 9.9 | 9.9 | 8.9 | 0.4 |
 | model's own code / transistors' code, printed | | 7 / 8 | 91 / 41 | 22 / 25 | 29 / 34 | 3 / 3 |
 | trial sleep over the rail's settling time, model | at least 3 | 63 | 4.9 | 12,800 | 73 | 1,500 |
 | array holds after a 50 mV VDD step down, model | 1 | 1 | 1 | 1 | 1 | 1 |
-| whole core asleep, clock stopped (nA), project row | at most 400; 4 at tt | 7.64 | 0.58 | 557 | 4.47 | 82.1 |
-| whole core awake and idle, clock stopped (nA), printed | | 19.5 | 1.45 | 1122 | 6.95 | 234 |
+| whole core asleep, clock stopped (nA), project row | at most 400; 4 at tt | 4.71 | 0.37 | 388 | 2.74 | 60.3 |
+| whole core awake and idle, clock stopped (nA), printed | | 20.2 | 1.58 | 1114 | 7.58 | 234 |
 | array and replica asleep / awake (nA), printed | 0.8 asleep at tt | 0.49 / 5.37 | 0.016 / 0.40 | 125 / 367 | 0.49 / 1.64 | 7.19 / 56.6 |
-| charge of one wake (pC), printed | | 1.03 | 0.84 | 1.21 | 0.87 | 0.88 |
+| rf_cal asleep: transistor hold and header off (nA) | at most 2 at tt | 0.88 | 0.07 | 118 | 1.00 | 17.1 |
+| whole IP asleep, core and rf_cal (nA), printed | | 5.59 | 0.43 | 506 | 3.74 | 77.4 |
+| charge of one wake (pC), printed | | 1.50 | 1.23 | 1.73 | 1.27 | 1.30 |
 
 The logic's self-checking bench finds no failure in its checks, the reset test no unknown output, and rf_cal's sequencer domain (rf_cal_seq with its clock gate) routes through the stock flow with no violation after detailed routing. rf_cal's always-on part is its transistor-level hold and the header of the sequencer's domain. Asleep with CLK stopped they draw 0.88 nA at tt (hold 0.69, header off 0.19), 0.07 at ss, 118 at ff, 1.00 at sf and 17.1 nA at fs (cal_retention, schematic, development runs), against 2 nA at tt (row retention_cal_typical). The whole-macro benches run rtl/rf_cal.sv, whose hold is the behavioural model of the transistor hold, through d_cosim, and the cal_hold bench shows the two equal on the RTL's vectors at tt. The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.538 ns at ss 0 C against 0.6 ns, with zero DRC errors and an LVS match.
 
@@ -96,7 +98,7 @@ make main      # the main job: the column drawn, then calibration and the whole-
 make test      # the tests: pytest, then signoff run on signoff/column.toml and signoff/rf16x16.toml, then the pending list
 ```
 
-`make BENCH CORNER=ss` runs one bench at one corner (benches: checkerboard, read_access, sleep_leakage, hold_margin, replica_trim, active_power, wake, model, retention, cal_retention, cal_hold), and `make logic` and `make flow` run the logic's bench and the stock flow. `make layout` draws the column into build/layout, `make plots` redraws doc/rf_column_layout.png, `make cal-cases` runs the model at the five corners and writes the logic bench's cases from it, `make datasheet-plots` redraws the datasheet's curves from those model runs and the last `signoff run`, `make sizing` repeats the clamp and replica sizing runs of doc/sizing.md and `make crossings` the runs at the crossings of the ranges. `python3 -m pip install -r requirements.txt` installs numpy, scipy, pytest, matplotlib and KLayout's Python module. The logic needs Icarus Verilog (iverilog, vvp), and the flow Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
+`make BENCH CORNER=ss` runs one bench at one corner (benches: checkerboard, read_access, sleep_leakage, hold_margin, replica_trim, active_power, wake, model, cal_retention, cal_hold), and `make logic` and `make flow` run the logic's bench and the stock flow. `make layout` draws the column into build/layout, `make plots` redraws doc/rf_column_layout.png, `make cal-cases` runs the model at the five corners and writes the logic bench's cases from it, `make datasheet-plots` redraws the datasheet's curves from those model runs and the last `signoff run`, `make sizing` repeats the clamp and replica sizing runs of doc/sizing.md and `make crossings` the runs at the crossings of the ranges. `python3 -m pip install -r requirements.txt` installs numpy, scipy, pytest, matplotlib and KLayout's Python module. The logic needs Icarus Verilog (iverilog, vvp), and the flow Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ## Documents
 

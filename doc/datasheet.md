@@ -74,36 +74,80 @@ The trial sleep of 2^25 cycles is 5.3 times the rail's settling time at ss 0 C, 
 
 rf_cal's sequencer domain (rf_cal_seq with its clock gate) is routed through the kit's stock OpenROAD flow (`signoff sim signoff/rf16x16.toml flow`) with a 10 ns clock, 4 ns of input and output delay and 5% derate. After routing, the worst setup slack is 3.66 ns and the worst hold slack 0.069 ns over the slow (1.08 V 125 C) and fast (1.32 V -40 C) libraries, with no violation left after detailed routing (development run of the revision that built the domain alone). rf_cal's always-on part is not synthesized. It is the hold in minimum devices (`spice/rf_cal_hold.sp`) and the domain's header (`spice/rf_cal_header.sp`), and `rtl/rf_cal.sv` with `rtl/rf_cal_hold.sv` is its behavioural model, run by the logic bench and by the whole-macro benches through d_cosim. The cal_hold bench replays the model's vectors on the transistor hold at tt with no bit different.
 
+SLEEP_REQ is a synchronous input of rf_cal, timed by the flow with 4 ns of input delay after CLK rising. In the wake bench with rf_cal, SLEEP at the core fell 271 to 320 ps after the edge that sampled SLEEP_REQ low and 9.56 to 9.66 ns before the read's edge, and the read after it was correct at every corner.
+
+## Electrical characteristics
+
+Bench figures are from the clean-clone CI run of revision a410b90 (`signoff run signoff/rf16x16.toml`, its spec/table.md and the benches' logs), with the drawn column extracted and SLEEP from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The model's figures are from the model bench in the same run. The read access at tt is from `signoff sim signoff/rf16x16.toml read_access --corner tt --at temp=25` on revision 464123b, before the read foot, outside CI.
+
+| Figure | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|
+| Supply (V), temperature (C) | 1.20, 25 | 1.08, 0 | 1.32, 85 | 1.08, 0 | 1.08, 85 | |
+| Calibrated clamp code | 8 | 41 | 25 | 34 | 3 | extracted |
+| Sleep rail at the code (V) | 0.643 | 0.491 | 0.738 | 0.510 | 0.517 | extracted |
+| Replica loss rail (V) | 0.646 | 0.493 | 0.740 | 0.513 | 0.523 | extracted |
+| Array hold SNM at the code, nominal (mV) | 226 | 255 | 213 | 204 | 229 | extracted |
+| Sleep current from VDDA at the code, array and replica (nA) | 0.49 | 0.016 | 124.8 | 0.49 | 7.19 | extracted |
+| Model's own calibrated code | 7 | 91 | 22 | 29 | 3 | model |
+| Read access, CLK pin to Q (ns) | 1.30 (before the read foot) | 2.72 (0 C), 2.79 (85 C) | | | | extracted |
+| Wake to first valid read, from rf_cal's SLEEP falling (ns) | 11.50 | 12.41 | 11.07 | 11.97 | 11.98 | extracted, with rf_cal |
+| SLEEP at the core falling before the read's CLK edge (ns) | 9.62 | 9.56 | 9.66 | 9.60 | 9.58 | extracted, with rf_cal |
+| CLK edge to SLEEP falling at the core (ps) | 294 | 320 | 271 | 297 | 316 | extracted, with rf_cal |
+| Charge of one wake beyond a sleeping cycle, with the switched supply's restore (pC) | 1.50 | 1.23 | 1.73 | 1.27 | 1.30 | extracted, with rf_cal |
+| Write release after the word line (ps) | 540 | 885 | 418 | 725 | 685 | extracted |
+| Peak active VVSS (mV) | 19 | 14 | 28 | 18 | 16 | extracted |
+
+- Active power with both ports toggling every cycle at 100 MHz, tt: 249 uW (extracted).
+- Sleep current over the ungated array at ff 85 C: 35.9% (124.8 nA against 348.0 nA, extracted).
+- Array hold SNM at the calibrated code over 30 seeded mismatch samples at tt: 176.8 mV at mean minus 3 sigma against at least 50 mV (extracted). No sample raised CAL_FLOOR or CAL_ERR.
+- The sleep currents in this table count what VDDA delivers to the array and the replica; the whole IP is in the next section.
+
+The curves are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`): the rail and current against code and the search trace from the model runs of `make cal-cases` on revision c500f3f, the butterfly and the read from the CI run of c37c1fc.
+
+![Sleep rail and current against the clamp code](datasheet_rail_current.png)
+
+The rail against code is the transistors' composed rail (array, replica and footer by Kirchhoff's law, solid) and the model's (dashed). The transistors' sleep current is taken at the calibrated code only (dots).
+
+![Hold butterfly at the calibrated rail](datasheet_butterfly.png)
+
+![Read of two words at ss 0 C](datasheet_read.png)
+
 ## Retention current of the whole IP
 
-What the IP draws while it keeps its data: the whole core asleep at the calibrated code with CLK stopped and every input at its sleep level (retention bench, extracted column), and rf_cal's always-on part (flow bench, the kit's typical Liberty; header off current from cal_retention). doc/retention.md has the method and the attempts.
+What the IP draws while it keeps its data: the whole core asleep at the calibrated code with CLK stopped and every input at its sleep level, and rf_cal's always-on part, its hold in minimum devices and the off header of its sequencer's domain. The core's figures come from the wake bench (extracted column), rf_cal's from cal_retention (schematic), both from the clean-clone CI run of a410b90. doc/retention.md has the method and the attempts.
 
 | Part at tt (nA) | Asleep | Awake and idle |
 |---|---|---|
-| Decoders | 2.72 | 2.72 |
+| Decoders and read-port latches, through the switched supply's header | 0.07 | 4.27 |
 | Columns' periphery | 1.94 | 4.51 |
-| rf_ctrl | 1.26 | 2.22 |
-| rf_dout | 0.89 | 0.89 |
+| rf_ctrl | 1.15 | 1.49 |
+| rf_dout | 0.73 | 0.73 |
 | rf_footdrv | 0.21 | 3.68 |
 | Replica | 0.20 | 0.27 |
 | Array | 0.41 | 5.23 |
-| Whole core | 7.64 | 19.52 |
-| rf_cal, always-on logic and header | 17.7 | 17.7 |
-| IP | 25.4 | 37.2 |
+| Whole core | 4.71 | 20.17 |
+| rf_cal, hold and header | 0.88 | not run awake |
+| IP | 5.59 | |
 
-These are development runs of the revision that added the bench (`signoff sim signoff/rf16x16.toml retention --corner tt`). At ff 85 C the core draws 557 nA asleep and 1122 nA awake. The core's targets (4 nA at tt, 400 nA at ff) and rf_cal's (2 nA) are not met yet and stand in `signoff/pending`.
+| Corner | ss | ff | sf | fs |
+|---|---|---|---|---|
+| Whole core asleep (nA) | 0.37 | 388 | 2.74 | 60.3 |
+| rf_cal asleep (nA) | 0.07 | 118 | 1.00 | 17.1 |
+| IP asleep (nA) | 0.43 | 506 | 3.74 | 77.4 |
 
-The average over a sleep counts the rail rising from VSS at each sleep (model bench) and the 1.03 pC of each wake (wake bench, tt):
+The core's target of 4 nA at tt is missed after three recorded attempts and stands in `signoff/pending`. The core meets 400 nA at ff 85 C and rf_cal meets its 2 nA at tt.
+
+The average over a sleep counts the rail rising from VSS at each sleep (model bench) and the 1.50 pC of each wake (wake bench, tt), which now includes the restore of the switched supply:
 
 | Sleep interval | 1 ms | 10 ms | 100 ms | 1 s |
 |---|---|---|---|---|
-| IP average at tt (nA) | 27.3 | 25.6 | 25.4 | 25.4 |
+| IP average at tt (nA) | 7.99 | 5.85 | 5.61 | 5.59 |
 
-A sleep pays for its wake and the rail's rise after about 0.18 ms at tt.
+A sleep pays for its wake and the rail's rise after about 0.17 ms at tt.
 
 ![IP average current against the sleep interval](datasheet_retention.png)
 
-The curve is drawn by `tools/plot_retention.py` from the figures of the clean-clone CI run of 7dc6cc4: at each corner the core asleep (retention bench) with the array's part replaced by the model's mean over the sleep, and the wake charge (wake bench) spread over it. rf_cal's always-on part is added at tt only, where the kit's typical library applies.
+The curve is drawn by `tools/plot_retention.py` from the figures of the clean-clone CI run of a410b90: at each corner the core asleep (wake bench) with the array's part replaced by the model's mean over the sleep, rf_cal's part (cal_retention) and the wake charge (wake bench) spread over the sleep.
 
 ## Supply ripple after calibration
 
@@ -142,9 +186,9 @@ The kit's smallest two-port macro, RM_IHPSG13_2P_64x32_c2 (64 words of 32 bits),
 |---|---|---|
 | Bits | 2048 | 256 |
 | Area | 52,621 um² | 14,336 um² for the sixteen drawn columns, periphery not drawn |
-| Clock to data out, slow | 5.28 ns (1.08 V 125 C) | 2.09 ns (ss 1.08 V 0 C), 2.08 ns (85 C) |
-| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | 1.30 ns (tt 1.20 V 25 C) |
-| Leakage, typical | 39.9 nW, 19.5 pW a bit | 30.4 nW asleep for the whole IP (core 9.2 nW, rf_cal 21.3 nW), 119 pW a bit |
+| Clock to data out, slow | 5.28 ns (1.08 V 125 C) | 2.72 ns (ss 1.08 V 0 C), 2.79 ns (85 C) |
+| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | 1.30 ns (tt 1.20 V 25 C, a revision before the switched periphery) |
+| Leakage, typical | 39.9 nW, 19.5 pW a bit | 6.7 nW asleep for the whole IP (core 5.7 nW, rf_cal 1.05 nW), 26 pW a bit |
 | Dynamic power, typical | 29.6 uW/MHz | 2.4 uW/MHz, both ports every cycle |
 
-The kit's macro is characterised at 125 C and -55 C, outside this macro's range, and its leakage counts the whole macro with no sleep mode. rf16x16's figure counts the whole IP asleep at tt (retention bench and flow bench, development runs). It has far fewer bits, so its periphery and calibration logic weigh more a bit than the kit's, and it stays six times above the kit's macro a bit until the calibration hold moves into the core and the periphery is switched.
+The kit's macro is characterised at 125 C and -55 C, outside this macro's range, and its leakage counts the whole macro with no sleep mode. rf16x16's figure counts the whole IP asleep at tt (wake and cal_retention benches, CI run of a410b90). It has far fewer bits, so its periphery and calibration logic weigh more a bit than the kit's, and it stays about a third above the kit's macro a bit.
