@@ -4,6 +4,28 @@ CI may land on a machine with two cores and 120 minutes, so the whole `.ci/run` 
 
 ## The last run
 
+The clean-clone CI run of revision a410b90 (the searches shared, the retention decks in the wake bench, trials in 500 steps, the transistor hold as rf_cal's always-on part, the switched periphery supply and two new planted faults; `.ci/run` with an empty HOME on 8 cores with nothing else running) took 3185 s and 278.3 CPU-min in all. Each bench's CPU time from its `cpu_s` figure:
+
+| Bench | Where | CPU (min) |
+|---|---|---|
+| checkerboard | tt, ss, ff, sf, fs | 32.3, 34.0, 47.6, 33.5, 31.0 |
+| wake | tt, ss, ff, sf, fs | 6.4, 6.8, 5.3, 5.9, 5.1 |
+| hold_margin | tt (30 samples) | 28.8 |
+| active_power | tt | 6.2 |
+| read_access | ss at 0 C and at 85 C | 4.7 |
+| cal_hold | tt | 4.0 |
+| model | five corners | 3.6 |
+| flow | one run | 3.1 |
+| cal_retention | five corners | 2.8 |
+| sleep_leakage | ff | 1.2 |
+| replica_trim | five corners, the searches read back | 0.2 |
+
+The searches are now made once a corner, and the wake bench carries the retention decks, yet the run took more CPU than the one of 7dc6cc4, for two reasons:
+- The write-and-read run of the checkerboard at ff stopped on its time step at reltol=1e-3 and ran again at 1e-4 (22,823 iterations against about 11,500), about 10 CPU-min. The runs that start awake started the switched periphery supply at 0 V, and it charged through its header in the first picoseconds. They now start with it up.
+- Every whole-macro run took about twice the CPU time an iteration that it takes alone. The write-and-read run at tt made 11,533 Newton iterations in 927 s of analysis, 80 ms an iteration, where the same deck alone on the machine (`signoff sim ... checkerboard --corner tt`, revision b1f481e) made 10,989 in 446 s, 41 ms an iteration. signoff runs as many benches as there are cores, and the checkerboard runs two decks at once and the wake bench three, so up to fifteen whole-macro decks of about 17,500 equations each share eight cores and 8 MB of last-level cache. The matrix load, nine tenths of the time, is what slows. On a machine of two cores at most two benches run, with their own decks beside them, so the figures here overstate what such a machine spends; they have not been measured there.
+
+## The run of 7dc6cc4
+
 The clean-clone CI run of revision 7dc6cc4 (the merged column, the ideal supply at reltol 1e-3, the transient op, and the retention, cal_retention and cal_hold benches; `.ci/run` with an empty HOME on 8 cores with nothing else running) took 2063 s and 240.5 CPU-min in all. Signoff ran up to twelve simulations at once on the eight cores, so every figure carries the contention of a full machine. Each bench's CPU time from its `cpu_s` figure:
 
 | Bench | Where | CPU (min) |
