@@ -317,8 +317,8 @@ def run(name, pins, stop, saved, extra=(), uic=False, unbuffered=()):
 
 def power_up():
     """Initial conditions for a run that starts awake without an operating point: a checkerboard in the array,
-    and the switched periphery supply up. From 0 V, VDDP charged through its header in the first picoseconds,
-    and the write-and-read run at ff stopped on its time step at reltol=1e-3."""
+    and the switched periphery supply up, as it is in an awake macro, rather than charging from 0 V through
+    its header at the start."""
     level = bench.vdd()
     nodes = {"xcore.vddp": level, "xcore.xpsup.hdr_off": 0, "xcore.xpsup.vddp_low": 0, "xcore.xpsup.det_1": 0,
              "xcore.xpsup.det_2": 0, "xcore.pgood": level, "xcore.wl_hold": 0, "xcore.xctrl.awake": level}

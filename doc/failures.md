@@ -237,3 +237,7 @@ With all ten enable and address latches on VDDP, the retention bench's awake dec
 
 To save the retention bench's own search, the whole core's current asleep was read inside the wake deck, with every block of rf_core on a zero-volt meter and CLK held stopped for the first 100 ns. Before the switched periphery supply it gave the retention bench's 7.649 nA at tt, and at ss and ff it matched too. With the switched supply merged, the deck's transient op failed at tt at both tolerances: the analog pass that holds the initial conditions met a singular matrix at a gate node of the extracted column and then stopped on its time step at WDEN, and after WDEN, the word-line enables and the dummy word lines were set low, at a node of rf_ctrl's precharge chain. The same deck without the meters starts at tt. Fix: the wake deck is metered no more, and the asleep and awake decks of the retention bench run beside it in the wake bench, which still saves the retention bench's search.
 
+## The checkerboard's write-and-read run at ff
+
+With the switched periphery supply, the write-and-read run of the checkerboard at ff stopped on its time step at reltol=1e-3, at 150.8 ns and at an internal node of the bench's CLK buffer, and its retry at 1e-4 ran to the end with every bit correct (clean-clone CI run of a410b90). It had run through at 1e-3 in the run of 2fd0048. Starting the deck with VDDP and the detector's nodes at their awake levels did not move the stop. The retry costs about 10 CPU-min; the cause is not traced.
+
