@@ -66,7 +66,7 @@ Figures come from the clean-clone run of `.ci/run` on revision a410b90 (`signoff
 
 The logic's self-checking bench finds no failure in its checks, the reset test no unknown output, and rf_cal's sequencer domain (rf_cal_seq with its clock gate) routes through the stock flow with no violation after detailed routing. rf_cal's always-on part is its transistor-level hold and the header of the sequencer's domain. Asleep with CLK stopped they draw 0.88 nA at tt (hold 0.69, header off 0.19), 0.07 at ss, 118 at ff, 1.00 at sf and 17.1 nA at fs (cal_retention, schematic, development runs), against 2 nA at tt (row retention_cal_typical). The whole-macro benches run rtl/rf_cal.sv, whose hold is the behavioural model of the transistor hold, through d_cosim, and the cal_hold bench shows the two equal on the RTL's vectors at tt. The column alone (signoff/column.toml, extracted) reads from the word line to SO in 0.538 ns at ss 0 C against 0.6 ns, with zero DRC errors and an LVS match.
 
-The CI run of 7dc6cc4 took 2063 s and 240.5 CPU-min on 8 cores, and that of 09d3875, with the flow run once, 1987 s and 229.0 CPU-min, against a budget of 180 CPU-min, which stands in `signoff/pending` (doc/cpu.md). The run of 09d3875 ended in SIGNOFF PASS for the column and SIGNOFF OPEN for rf16x16. Every whole-macro transient ran to its end at its first tolerance (no retries).
+The clean-clone CI run of 9ce5e3a (a410b90 with the runs that start awake starting their switched supply up) took 2930 s and 250.8 CPU-min on 8 cores, and that of a410b90 3185 s and 278.3 CPU-min, against a budget of 180 CPU-min, which stands in `signoff/pending` (doc/cpu.md). Both ended in SIGNOFF PASS for the column and SIGNOFF OPEN for rf16x16 with the same figures. In both, the checkerboard's write-and-read run at ff stopped on its time step at its first tolerance and ran to its end at the second.
 
 ## Blocks
 

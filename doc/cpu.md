@@ -20,7 +20,9 @@ The clean-clone CI run of revision a410b90 (the searches shared, the retention d
 | sleep_leakage | ff | 1.2 |
 | replica_trim | five corners, the searches read back | 0.2 |
 
-The searches are now made once a corner, and the wake bench carries the retention decks, yet the run took more CPU than the one of 7dc6cc4, for two reasons:
+The run of 9ce5e3a, the same but for the runs that start awake starting their switched supply up, took 2930 s and 250.8 CPU-min, with the checkerboard at 2643, 1689, 1804, 1858 and 1753 CPU-s at ff, fs, sf, ss and tt and the same retry at ff. The spread between the two runs is the machine's.
+
+The searches are now made once a corner, and the wake bench carries the retention decks, yet the runs took more CPU than the one of 7dc6cc4, for two reasons:
 - The write-and-read run of the checkerboard at ff stopped on its time step at reltol=1e-3 and ran again at 1e-4 (22,823 iterations against about 11,500), about 10 CPU-min. It stopped at 150.8 ns, at an internal node of the bench's CLK buffer, and it had not stopped in the run of 2fd0048 before the switched periphery came in. Starting the run with the switched supply up, as the runs that start awake now do, did not cure it: the same deck at reltol=1e-3 stopped at the same time (22,560 iterations). The cause is not traced.
 - Every whole-macro run took about twice the CPU time an iteration that it takes alone. The write-and-read run at tt made 11,533 Newton iterations in 927 s of analysis, 80 ms an iteration, where the same deck alone on the machine (`signoff sim ... checkerboard --corner tt`, revision b1f481e) made 10,989 in 446 s, 41 ms an iteration. signoff runs as many benches as there are cores, and the checkerboard runs two decks at once and the wake bench three, so up to fifteen whole-macro decks of about 17,500 equations each share eight cores and 8 MB of last-level cache. The matrix load, nine tenths of the time, is what slows. On a machine of two cores at most two benches run, with their own decks beside them, so the figures here overstate what such a machine spends; they have not been measured there.
 
