@@ -74,7 +74,7 @@ C_CLKWB CLKW_B VSS 10f  ; wire estimate, along the write latches
 
 * INPUT LATCHES
 * The read port's latches run from VDDP, and the write port's, the data and the sleep latch from VDD. With
-* the write port's latches on VDDP as well, the retention bench's awake deck at tt crawled past 14 CPU-min
+* the write port's latches on VDDP as well, the whole core's awake deck at tt crawled past 14 CPU-min
 * against 80 s with either half alone; the cause is not traced.
 XLATCH_WE WE_L WE CLKW CLKW_B VDD VSS rf_ctrl_latch
 XLATCH_RE RE_L RE CLKR CLKR_B VDDP VDD VSS rf_ctrl_platch
@@ -118,7 +118,7 @@ XP_WLHA WL_HOLD SLP_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not 
 XP_WLHB WL_HOLD PGOOD VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; sleep entry is not timed
 XN_WLHA WL_HOLD PGOOD WLH_1 VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, releases 34 clamp gates and wire, about 40 fF
 XN_WLHB WLH_1 SLP_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u  ; two-high stack, sized with its top device
-XN_AWAKE AWAKE WL_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; minimum pair for four gates, on in sleep
+XN_AWAKE AWAKE WL_HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; small pair for four gates, on in sleep
 XP_AWAKE AWAKE WL_HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.26u  ; rises nanoseconds ahead of the first access, off in sleep, long channel
 
 * WORD-LINE ENABLES

@@ -30,7 +30,7 @@ Each footer slice holds the active path (a stacked pair of 1.5 um NMOS, on while
 
 ## Retention current
 
-The product's figure is what the whole IP draws while it keeps its data with CLK stopped. At tt the core draws 4.71 nA asleep (columns' periphery 1.94, rf_ctrl 1.15, rf_dout 0.73, the array 0.41, rf_footdrv 0.21, the replica 0.20 and the switched periphery's header 0.07 nA) and rf_cal 0.88 nA (its transistor hold 0.69, the sequencer domain's header 0.19), 5.59 nA in all or 26 pW a bit, from 25.4 nA in the previous revision and 114 nA before the retention work. At ff 85 C the core draws 388 nA and rf_cal 118 nA (wake and cal_retention benches, clean-clone CI run of a410b90; doc/retention.md). The row decoders, the read port's latches and the output-enable delay sit on a switched supply, and rf_cal keeps its state in a hold in minimum devices while its sequencer's domain is switched off. The core's 4 nA at tt is missed after three recorded attempts and stands in `signoff/pending` with its best figure; 400 nA at ff and rf_cal's 2 nA are met. The hold is checked as a block and is not yet instanced in rf_core.
+The product's figure is what the whole IP draws while it keeps its data with CLK stopped. At tt the core draws 4.71 nA asleep (columns' periphery 1.94, rf_ctrl 1.15, rf_dout 0.73, the array 0.41, rf_footdrv 0.21, the replica 0.20 and the switched periphery's header 0.07 nA) and rf_cal 0.88 nA (its transistor hold 0.69, the sequencer domain's header 0.19), 5.59 nA in all or 26 pW a bit, from 25.4 nA in the previous revision and 114 nA before the retention work. At ff 85 C the core draws 388 nA and rf_cal 118 nA (wake bench on the extracted column and cal_retention on the schematic, clean-clone CI run of a410b90; doc/retention.md). The row decoders, the read port's latches and the output-enable delay sit on a switched supply, and rf_cal keeps its state in a hold in minimum devices while its sequencer's domain is switched off. The core's 4 nA at tt is missed after three recorded attempts and stands in `signoff/pending` with its best figure; 400 nA at ff and rf_cal's 2 nA are met. The hold is checked as a block and is not yet instanced in rf_core.
 
 ## Results
 

@@ -12,7 +12,7 @@ The core's short run was checked against a settled whole-core run (`tools/core_o
 
 ## What each block draws
 
-The retention bench at tt and ff 85 C, extracted column (`signoff sim signoff/rf16x16.toml retention --corner tt|ff`), in nA asleep. The earlier figures are the development runs of the revision that added the bench, whose totals the clean-clone CI run of 7dc6cc4 repeated (7.640 and 557.3 nA). The present ones are development runs of the switched periphery supply on branch periph.
+The whole core asleep at tt and ff 85 C, extracted column, in nA. The earlier figures are the retention bench's development runs of the revision that added it, whose totals the clean-clone CI run of 7dc6cc4 repeated (7.640 and 557.3 nA). The present ones are the wake bench's asleep decks in the clean-clone CI run of a410b90 (4.712 and 388.3 nA), which repeated the development runs of the revision that added the switched periphery supply.
 
 | Block | tt earlier | tt now | ff earlier | ff now |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ SLEEP falls just after CLK edge n. The sleep latch opens as CLK falls, SLP_N ris
 | sf | 0.88 | 0.79 | 1.03 | 13 / 24 |
 | fs | 0.94 | 0.70 | 0.91 | 13 / 26 |
 
-The whole core wakes as before at every corner, with the first read at the edge after SLEEP falls (wake bench, extracted column, `signoff sim signoff/rf16x16.toml wake --corner C`, development runs on branch periph):
+The whole core wakes as before at every corner, with the first read at the edge after SLEEP falls (wake bench, extracted column, `signoff sim signoff/rf16x16.toml wake --corner C`, development runs of the revision that added the switched periphery supply; the clean-clone CI run of a410b90 gave the same wake times and charges):
 
 | Corner | Wake to first valid read, earlier / now (ns) | Read word correct | Charge of one wake, earlier / now (pC) |
 |---|---|---|---|
