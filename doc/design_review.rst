@@ -221,3 +221,8 @@ Review of the third landing and of the third revised plan
      - medium
      - The decoders' supply VDDP is watched by a detector on VDD; WWL_EN and RWL_EN wait for AWAKE (SLP_N and periphery good), and every word line is clamped low until then. At ss VDDP reaches 95% 1.05 ns after the header turns on and the clamps release at 1.17 ns, against the 5 ns half cycle before the first access
      - ``benches/unit/periph_supply.sp`` at five corners (doc/retention.md); rows ``wake_time`` and ``sleep_falls_before_read`` and the wake bench's ``wake_word_ok`` at every corner; ``checkerboard`` at every corner
+   * - Q6
+     - CLK stopped before one more rising edge after a calibration's SLEEP keeps the sequencer's domain powered
+     - medium
+     - The datasheet asks for one more rising edge before CLK stops
+     - Not run; the logic bench stops CLK three cycles later

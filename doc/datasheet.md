@@ -54,7 +54,7 @@ SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core, and SEQ
 
 **Sleep.** With SLEEP_REQ high, rf_cal raises SLEEP, the footer's active path turns off and the clamp groups selected by CODE hold VVSS up, where the array's leakage and the clamp's current balance. Every word line is held low and both write bitlines are held high. Each column's read foot, tied to VSS while awake, is lifted from VDD (0.98 V at tt), and the read bitlines sleep high on their keepers with the sense outputs clamped low, so the read devices of cells storing 0 no longer tunnel to VSS. The row decoders, the read port's input latches and the output-enable delay run from a switched supply inside the core (rf_psupply), which turns off with the core's sleep state, and every word line is then held low by always-on clamps. At wake the switched supply is restored within the half cycle before the first access, and the word-line enables wait for a periphery-good detector on it (1.05 ns to 95% at ss, schematic unit deck). No access is allowed while the macro sleeps. The data are kept.
 
-**Sleep with CLK stopped.** CLK may stop low once SLEEP is high. rf_cal's sequencer domain is then off, and its always-on hold keeps CODE, SLEEP and the status with no clock. To wake, CLK restarts with SLEEP_REQ low set up before its first rising edge n: SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1. CLK must run through a calibration and while a start is pending.
+**Sleep with CLK stopped.** CLK may stop low once it has risen once more after the edge at which SLEEP rose. Right after a calibration rf_cal's sequencer domain turns off only at that edge, and a clock stopped sooner keeps it powered (58.6 nA at the kit's typical library, doc/retention.md) until CLK restarts. With the domain off, rf_cal's always-on hold keeps CODE, SLEEP and the status with no clock. To wake, CLK restarts with SLEEP_REQ low set up before its first rising edge n: SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1. CLK must run through a calibration and while a start is pending.
 
 **Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. Its sequencer sits in a domain switched by a header of kit devices, powered while a start is pending or a calibration runs and never by SLEEP, so the trial sleeps run with the wait counter powered. Its outputs are isolated until the domain is up, and the domain's own reset clears its flip-flops only. While the macro is awake and not calibrating, the sequencer's clock is gated (1.7 uW in the domain at 100 MHz against 361 uW with the gate open, typical library; the transistor hold's own clocked power is not measured). For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so the array's contents are lost in a calibration and must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it: CODE returns to the kept result, and the macro stays awake with CAL_DONE low until a CAL_START completes a new one. A CAL_START of one cycle is held by an always-on flag, so it is not lost while the domain powers up. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
 
@@ -78,18 +78,18 @@ SLEEP_REQ is a synchronous input of rf_cal, timed by the flow with 4 ns of input
 
 ## Electrical characteristics
 
-Bench figures are from the clean-clone CI run of revision a410b90 (`signoff run signoff/rf16x16.toml`, its spec/table.md and the benches' logs), with the drawn column extracted and SLEEP from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The model's figures are from the model bench in the same run. The read access at tt is from `signoff sim signoff/rf16x16.toml read_access --corner tt --at temp=25` on revision 464123b, before the read foot, outside CI.
+Bench figures are from the clean-clone CI run of revision a410b90 (`signoff run signoff/rf16x16.toml`, its spec/table.md and the benches' logs), with the drawn column extracted and SLEEP from rf_cal in Icarus through d_cosim (its outputs through kit buffers, and 200 ps of delay in d_cosim for its flip-flops). The model's figures are from the model bench in the same run.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
 | Supply (V), temperature (C) | 1.20, 25 | 1.08, 0 | 1.32, 85 | 1.08, 0 | 1.08, 85 | |
-| Calibrated clamp code | 8 | 41 | 25 | 34 | 3 | extracted |
-| Sleep rail at the code (V) | 0.643 | 0.491 | 0.738 | 0.510 | 0.517 | extracted |
+| Calibrated clamp code | 8 | 41, composed rail (note below) | 25 | 34 | 3 | extracted |
+| Sleep rail at the code (V) | 0.643 | 0.491, composed rail (note below) | 0.738 | 0.510 | 0.517 | extracted |
 | Replica loss rail (V) | 0.646 | 0.493 | 0.740 | 0.513 | 0.523 | extracted |
 | Array hold SNM at the code, nominal (mV) | 226 | 255 | 213 | 204 | 229 | extracted |
 | Sleep current from VDDA at the code, array and replica (nA) | 0.49 | 0.016 | 124.8 | 0.49 | 7.19 | extracted |
 | Model's own calibrated code | 7 | 91 | 22 | 29 | 3 | model |
-| Read access, CLK pin to Q (ns) | 1.30 (before the read foot) | 2.72 (0 C), 2.79 (85 C) | | | | extracted |
+| Read access, CLK pin to Q (ns) | not run on this revision | 2.72 (0 C), 2.79 (85 C) | | | | extracted |
 | Wake to first valid read, from rf_cal's SLEEP falling (ns) | 11.50 | 12.41 | 11.07 | 11.97 | 11.98 | extracted, with rf_cal |
 | SLEEP at the core falling before the read's CLK edge (ns) | 9.62 | 9.56 | 9.66 | 9.60 | 9.58 | extracted, with rf_cal |
 | CLK edge to SLEEP falling at the core (ps) | 294 | 320 | 271 | 297 | 316 | extracted, with rf_cal |
@@ -97,6 +97,7 @@ Bench figures are from the clean-clone CI run of revision a410b90 (`signoff run 
 | Write release after the word line (ps) | 540 | 885 | 418 | 725 | 685 | extracted |
 | Peak active VVSS (mV) | 19 | 14 | 28 | 18 | 16 | extracted |
 
+- At ss the code and rail come from the composed rail (array, replica and footer by Kirchhoff's law). On the whole core the rail lies higher and the replica folds at the calibrated code (`tools/core_op.py ss` on the schematic, at its code 67, doc/sizing.md; whole_core_rail in `signoff/pending`), so a calibration on the chip ends at a stronger code.
 - Active power with both ports toggling every cycle at 100 MHz, tt: 249 uW (extracted).
 - Sleep current over the ungated array at ff 85 C: 35.9% (124.8 nA against 348.0 nA, extracted).
 - Array hold SNM at the calibrated code over 30 seeded mismatch samples at tt: 176.8 mV at mean minus 3 sigma against at least 50 mV (extracted). No sample raised CAL_FLOOR or CAL_ERR.
@@ -161,7 +162,7 @@ The cell supply in sleep follows VDD, so a VDD change after calibration moves th
 | sf | -4 | +4 | 187.5 |
 | fs | -2 | +4 | 210.0 |
 
-The array holds at every corner after a 50 mV step down, with a nominal hold SNM above three sigma of the tt mismatch run (112.5 mV, with the sigma of 37.5 mV that the schematic mismatch run gave). VDD may therefore move by up to 50 mV after calibration. A larger change calls for a recalibration (CAL_START).
+The array holds at every corner after a 50 mV step down, with a nominal hold SNM above three sigma of the tt mismatch run (112.5 mV, with the sigma of 37.5 mV that the schematic mismatch run gave). VDD may therefore move by up to 50 mV after calibration. The code holds at the temperature of its calibration: the project's runs calibrate and sleep at one temperature. A change of temperature, like a VDD change of more than 50 mV, calls for a recalibration (CAL_START).
 
 ## Calibration errors
 
@@ -187,7 +188,7 @@ The kit's smallest two-port macro, RM_IHPSG13_2P_64x32_c2 (64 words of 32 bits),
 | Bits | 2048 | 256 |
 | Area | 52,621 um² | 14,336 um² for the sixteen drawn columns, periphery not drawn |
 | Clock to data out, slow | 5.28 ns (1.08 V 125 C) | 2.72 ns (ss 1.08 V 0 C), 2.79 ns (85 C) |
-| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | 1.30 ns (tt 1.20 V 25 C, a revision before the switched periphery) |
+| Clock to data out, typical | 3.14 ns (1.20 V 25 C) | not run on this revision |
 | Leakage, typical | 39.9 nW, 19.5 pW a bit | 6.7 nW asleep for the whole IP (core 5.7 nW, rf_cal 1.05 nW), 26 pW a bit |
 | Dynamic power, typical | 29.6 uW/MHz | 2.4 uW/MHz, both ports every cycle |
 
