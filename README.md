@@ -34,7 +34,7 @@ The product's figure is what the whole IP draws while it keeps its data with CLK
 
 ## Results
 
-Figures come from the clean-clone run of `.ci/run` on revision a410b90 (`signoff run` of both configurations, empty HOME), with every bench on the extracted column and the other blocks as schematics, unless a row names another run. The column's configuration signs off (SIGNOFF PASS). rf16x16's verdict is SIGNOFF OPEN, not a sign-off: the core's typical retention row and two planted circuit faults that are no longer caught (doc/failures.md) stand in `signoff/pending`, with the parts not yet built. Every locked row was met at every corner, at ss on the composed rail: on the whole core at ss the rail lies higher and the replica folds at the calibrated code (whole_core_rail in `signoff/pending`). The checkerboard's sleep runs and the wake bench take SLEEP from rf_cal's behavioural model, in Icarus through d_cosim.
+Figures come from the clean-clone run of `.ci/run` on revision a410b90 (`signoff run` of both configurations, empty HOME), with every bench on the extracted column and the other blocks as schematics, unless a row names another run. The column's configuration signs off (SIGNOFF PASS). rf16x16's verdict is SIGNOFF OPEN, not a sign-off: the core's typical retention row and two planted circuit faults that are no longer caught (doc/failures.md) stand in `signoff/pending`, with the parts not yet built. Every locked row was met at every corner, at ss on the composed rail: on the whole core at ss the rail lies higher and the replica folds at the calibrated code (`tools/core_op.py ss` on the schematic, whole_core_rail in `signoff/pending`). The checkerboard's sleep runs and the wake bench take SLEEP from rf_cal's behavioural model, in Icarus through d_cosim.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|

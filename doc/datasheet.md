@@ -54,7 +54,7 @@ SLEEP, CODE[7:0], REP_WE, REP_D, DET_EN and DET join rf_cal to the core, and SEQ
 
 **Sleep.** With SLEEP_REQ high, rf_cal raises SLEEP, the footer's active path turns off and the clamp groups selected by CODE hold VVSS up, where the array's leakage and the clamp's current balance. Every word line is held low and both write bitlines are held high. Each column's read foot, tied to VSS while awake, is lifted from VDD (0.98 V at tt), and the read bitlines sleep high on their keepers with the sense outputs clamped low, so the read devices of cells storing 0 no longer tunnel to VSS. The row decoders, the read port's input latches and the output-enable delay run from a switched supply inside the core (rf_psupply), which turns off with the core's sleep state, and every word line is then held low by always-on clamps. At wake the switched supply is restored within the half cycle before the first access, and the word-line enables wait for a periphery-good detector on it (1.05 ns to 95% at ss, schematic unit deck). No access is allowed while the macro sleeps. The data are kept.
 
-**Sleep with CLK stopped.** CLK may stop low once it has risen once more after the edge at which SLEEP rose. Right after a calibration rf_cal's sequencer domain turns off only at that edge, and a clock stopped sooner keeps it powered (58.6 nA at the kit's typical library, doc/retention.md) until CLK restarts. With the domain off, rf_cal's always-on hold keeps CODE, SLEEP and the status with no clock. To wake, CLK restarts with SLEEP_REQ low set up before its first rising edge n: SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1. CLK must run through a calibration and while a start is pending.
+**Sleep with CLK stopped.** CLK may stop low once it has risen once more after the edge at which SLEEP rose. Right after a calibration rf_cal's sequencer domain turns off only at that edge, and a clock stopped sooner keeps it powered (58.6 nA at the kit's typical library, doc/retention.md) until CLK restarts. An override that starts the part asleep raises SLEEP with no edge and leaves the domain off, so CLK need not run. With the domain off, rf_cal's always-on hold keeps CODE, SLEEP and the status with no clock. To wake, CLK restarts with SLEEP_REQ low set up before its first rising edge n: SLEEP falls just after edge n, the core wakes at the falling edge of cycle n, and the first access is allowed at edge n+1. CLK must run through a calibration and while a start is pending.
 
 **Calibration.** After the release of RST_N, and after CAL_START, rf_cal searches the clamp code. Its sequencer sits in a domain switched by a header of kit devices, powered while a start is pending or a calibration runs and never by SLEEP, so the trial sleeps run with the wait counter powered. Its outputs are isolated until the domain is up, and the domain's own reset clears its flip-flops only. While the macro is awake and not calibrating, the sequencer's clock is gated (1.7 uW in the domain at 100 MHz against 361 uW with the gate open, typical library; the transistor hold's own clocked power is not measured). For each trial code it turns the footer on, writes a 1 into the replica, sleeps the rail at the trial code for 2^25 cycles, wakes it and reads the replica's detector through two flip-flops. The search clears each bit of code 255 that still holds, highest first, and ends with a check step at the result. Trials below the threshold sleep the array on a rail that can lose data, so the array's contents are lost in a calibration and must be written again after it. No access is allowed during a calibration. SLEEP_REQ waits: SLEEP follows it from the cycle after CAL_DONE rises. CAL_START is ignored while a calibration runs. A functional reset during a calibration abandons it: CODE returns to the kept result, and the macro stays awake with CAL_DONE low until a CAL_START completes a new one. A CAL_START of one cycle is held by an always-on flag, so it is not lost while the domain powers up. Outside a calibration, a functional reset keeps the code and the status and never starts a calibration, because its trials would destroy the data.
 
